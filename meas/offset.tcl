@@ -17,7 +17,7 @@ proc trimCode {record times vdd at} {
 }
 
 record::run offset {
-    set options [record::options $argv {idd ""} {file vdd}]
+    set options [record::options $argv {idd "" gp v(gp) gn v(gn)} {file vdd}]
     set vdd [record::number [dict get $options vdd] --vdd]
     if {$vdd <= 0} {
         record::fail "--vdd must be positive"
@@ -25,8 +25,8 @@ record::run offset {
 
     set record [record::load [dict get $options file] time]
     set times [record::column $record time]
-    foreach name {v(vout) v(vcm) v(en) v(done) v(gp) v(gn) v(vin)
-                  v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)} {
+    foreach name [list v(vout) v(vcm) v(en) v(done) [dict get $options gp] [dict get $options gn] v(vin) \
+                  v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)] {
         record::column $record $name
     }
     if {[dict get $options idd] ne ""} {
@@ -59,7 +59,8 @@ record::run offset {
 
     set offset [expr {[record::mean $times $deviation $from $to] / 2}]
     set offsetBefore [expr {[record::mean $times $deviation 0.8e-6 1.0e-6] / 2}]
-    set gates [record::difference [record::column $record v(gp)] [record::column $record v(gn)]]
+    set gates [record::difference [record::column $record [dict get $options gp]] \
+        [record::column $record [dict get $options gn]]]
     set gateDifference [record::mean $times $gates $from $to]
     set input [record::mean $times [record::column $record v(vin)] $from $to]
 

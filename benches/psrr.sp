@@ -1,0 +1,20 @@
+* psrr: supply rejection of the closed-loop driver, referred to the output
+
+vdd vdd 0 dc {vdd} ac 1
+ib vdd ibias 10u
+vcm vcm 0 0.65
+vsig sig 0 0.65
+rsig sig vin 50
+
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
+.include circuits/majortrim_top.sp
+.include benches/harness.inc
+xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
+xload vout vdd 0 sar_load
+
+.control
+ac dec 20 1k 1g
+let rejection = -db(v(vout))
+meas ac psrr_1mhz_db find rejection at=1e6
+meas ac psrr_1khz_db find rejection at=1e3
+.endc

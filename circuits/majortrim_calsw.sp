@@ -1,0 +1,21 @@
+* majortrim_calsw: calibration switches at the op amp inputs
+
+.subckt majortrim_calsw X GN GP VCM CAL VDD VSS
+
+XNI CALB CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPI CALB CAL VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* series switch, open during calibration
+* wide, because both devices are weak at mid supply at slow_cold
+XSN X CALB GN VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSP X CAL GN VDD sg13_lv_pmos w=20u l=0.13u ng=4
+
+* shunt switch, ties gn to vcm during calibration
+XHN VCM CAL GN VSS sg13_lv_nmos w=2u l=0.13u
+XHP VCM CALB GN VDD sg13_lv_pmos w=4u l=0.13u
+
+* gp switch, always on
+* matches the series switch so both inputs see the same resistance and leakage
+XGN VCM VDD GP VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XGP VCM VSS GP VDD sg13_lv_pmos w=20u l=0.13u ng=4
+.ends majortrim_calsw
