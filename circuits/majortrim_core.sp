@@ -3,20 +3,23 @@
 .subckt majortrim_core VDD VSS GP GN VOUT VBN VBD CAL PRESET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * input pair with cascodes
-* wide and moderately inverted, so the tail keeps 0.17 V at slow_cold and sigma(vos) stays near 2 mV
+* w/l 60 near weak inversion, for the largest gm1 at 30 uA: gm1 over gm3 sets the first stage's noise
+* sigma(vth) 3.9 mV um / sqrt(15 um2) = 1.0 mV a device, about 1.4 mV for the pair, inside the trim range
 * the kit's lv nmos has an early voltage near 2 V, so without the cascodes the first stage gives only 25 dB
-XM1 S1 GN TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XM1 S1 GN TAIL VSS sg13_lv_nmos w=30u l=0.5u ng=6
 XM1C D1 VCASN S1 VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XM2 S2 GP TAIL VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XM2 S2 GP TAIL VSS sg13_lv_nmos w=30u l=0.5u ng=6
 XM2C O1 VCASN S2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
 
 * mirror load
-* sized at (i5 + idac)/2, wide for a low vsg that keeps o1 above 0.45 V at slow_cold
+* sized at (i5 + idac)/2, w/l 20 so gm3 stays near 0.6 gm1 (the mirror was the largest noise source at w/l 40)
+* d1 sits 30 mV below o1; gds4 of 2.4 uS turns that into 0.1 uA, a 0.2 mV offset the trim removes
 XM3 D1 D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 XM4 O1 D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 
 * cascode bias
-* a 1/16 copy of the load current through a dense diode on the tail, so vds of m1 and m2 follows the tail
+* a 1/16 copy of the load current (1.25u against 20u) through a dense diode on the tail, so vds of m1 and m2
+* follows the tail; a larger copy lifts vcasn and drops m2c into triode at slow_hot
 XMXP VCASN D1 VDD VDD sg13_lv_pmos w=1.25u l=1u
 XMXN VCASN VCASN TAIL VSS sg13_lv_nmos w=0.5u l=2u
 
@@ -24,15 +27,16 @@ XMXN VCASN VCASN TAIL VSS sg13_lv_nmos w=0.5u l=2u
 XM5 TAIL VBN VSS VSS sg13_lv_nmos w=60u l=2u ng=12
 
 * second stage
-* m6 short for a small c1, width from the balance condition at 250 uA
-XM6 VOUT O1 VDD VDD sg13_lv_pmos w=75u l=0.5u ng=15
+* m6 short for a small c1, wide so vsg6 leaves o1 at 0.58 V at slow_cold for the cascoded stack
+XM6 VOUT O1 VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 * m7 long for output resistance, same length as the bias diode for a 25:1 mirror
 XM7 VOUT VBN VSS VSS sg13_lv_nmos w=250u l=2u ng=50
 
 * compensation
-* rz puts the lhp zero on p2, cc sets gb with gm1
-XRZ O1 Z VSS rppd w=1u l=8u
-XCC Z VOUT cap_cmim w=24.5u l=24.5u
+* cc 0.8 pF (23u square at 1.5 fF/um2) sets gb near 80 MHz with gm1
+* rz about 1.9 kohm (7 squares) = (1 + (c1 + cl)/cc)/gm6 puts the lhp zero on p2
+XRZ O1 Z VSS rppd w=1u l=7u
+XCC Z VOUT cap_cmim w=23u l=23u
 
 * preset switch
 * shorts o1 to vout so each trial starts near the detector threshold
