@@ -12,8 +12,8 @@ XM2 S2 GP TAIL VSS sg13_lv_nmos w=30u l=0.5u ng=6
 XM2C O1 VCASN S2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
 
 * mirror load
-* sized at (i5 + idac)/2, w/l 20 so gm3 stays near 0.6 gm1 (the mirror was the largest noise source at w/l 40)
-* d1 sits 30 mV below o1; gds4 of 2.4 uS turns that into 0.1 uA, a 0.2 mV offset the trim removes
+* sized at (i5 + idac)/2, w/l 20 so gm3 stays near half of gm1 (the mirror was the largest noise source at w/l 40)
+* d1 sits 43 mV below o1 at tt; gds4 of 3 uS turns that into 0.13 uA, a 0.2 mV offset the trim removes
 XM3 D1 D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 XM4 O1 D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 
