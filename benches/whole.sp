@@ -30,5 +30,6 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
 tran 1n 21.55u 0 1n
+meas tran vin_step_v avg v(vin) from=20.95u to=21.05u
 wrdata whole.dat v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
 .endc
