@@ -34,7 +34,7 @@ Findings
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
      - VIN stays at VCM through calibration and the offset window (DONE + 0.5 µs to DONE + 1 µs), then moves to 0.75 V, waits 1 µs and steps to 0.55 V.
-     - whole prints vin_window_v (run: 0.650 V) and vin_step_v, the mean VIN over the 100 ns before the step (run: 0.749 V at tt). cal prints offset_mv and gp_gn_mv (run).
+     - whole prints vin_window_v (run: 0.650 V) and vin_step_v, the mean VIN over the 100 ns before the step (run: 0.749 V at every corner). cal prints offset_mv and gp_gn_mv (run).
    * - R5
      - serious
      - The DAC unit is fixed by IBIAS while gm1 rises at cold, so at fast_cold the trim range shrinks below the ±12 mV that the model sweep asks for.
