@@ -25,6 +25,7 @@ xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det
 xload vout vdd 0 sar_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal) v(det)

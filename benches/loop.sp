@@ -21,6 +21,8 @@ vinj in fb dc 0 ac 0
 iinj 0 in dc 0 ac 0
 
 .control
+set num_threads=1
+save v(fb) v(in) i(vinj)
 op
 alter vinj ac = 1
 ac dec 40 1k 10g

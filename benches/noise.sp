@@ -13,6 +13,7 @@ xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 xload vout vdd 0 sar_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 noise v(vout) vsig dec 20 1k 1g 1

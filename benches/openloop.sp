@@ -18,6 +18,8 @@ xsp vout 0 smp vdd sg13_lv_pmos w=8u l=0.13u
 xcs smp 0 cap_cmim w=36.5u l=36.5u
 
 .control
+set num_threads=1
+save v(vout) v(xcore.o1) v(xcore.tail)
 op
 let tail_v = v(xcore.tail)
 let o1_v = v(xcore.o1)

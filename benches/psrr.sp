@@ -13,6 +13,8 @@ xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 xload vout vdd 0 sar_load
 
 .control
+set num_threads=1
+save v(vout)
 ac dec 20 1k 1g
 let rejection = -db(v(vout))
 meas ac psrr_1mhz_db find rejection at=1e6

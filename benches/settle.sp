@@ -15,6 +15,7 @@ xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 xload vout vdd 0 sar_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout)
