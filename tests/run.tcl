@@ -118,25 +118,27 @@ proc check {name ok {detail ""}} {
     report $name [expr {$ok ? 1 : 0}] $detail
 }
 
-proc check_figure {name result figure expected tolerance} {
+# a clean run's printed figure, or a failed check and an empty string
+proc printed {name result figure} {
     if {![clean $result]} {
         report $name 0 [describe $result]
     } elseif {![dict exists $result figures $figure]} {
         report $name 0 "no $figure in the output"
     } else {
-        set value [dict get $result figures $figure]
+        return [list [dict get $result figures $figure]]
+    }
+    return ""
+}
+
+proc check_figure {name result figure expected tolerance} {
+    foreach value [printed $name $result $figure] {
         report $name [expr {abs($value - $expected) <= $tolerance}] \
             "$figure = $value, expected $expected +/- $tolerance"
     }
 }
 
 proc check_text {name result figure expected} {
-    if {![clean $result]} {
-        report $name 0 [describe $result]
-    } elseif {![dict exists $result figures $figure]} {
-        report $name 0 "no $figure in the output"
-    } else {
-        set value [dict get $result figures $figure]
+    foreach value [printed $name $result $figure] {
         report $name [expr {$value eq $expected}] "$figure = $value, expected $expected"
     }
 }
