@@ -114,12 +114,12 @@ The crossings that the ranges also allow (fast devices hot at 1.14 V, passives a
 Amplifier
 ---------
 
-Nominal devices, closed loop at gain −2 into the sampling switch and 2 pF unless stated.
+Schematic, nominal devices, closed loop at gain −2 into the sampling switch and 2 pF unless stated.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure (schematic)
      - limit
      - tt
      - slow_cold
@@ -210,19 +210,19 @@ Nominal devices, closed loop at gain −2 into the sampling switch and 2 pF unle
      - 0.360
      - 0.375
 
-The settling rows of the settle bench hold the trim at 100000. The supply current and the whole-circuit settling come from the whole bench, which calibrates first: 57.9 ns at tt, 61.4 ns at slow_cold, 77.3 ns at slow_hot and 50.6 ns at fast_cold.
+The settling rows of the settle bench hold the trim at 100000. The supply current and the whole-circuit settling come from the whole bench, which calibrates first (schematic): 57.9 ns at tt, 61.4 ns at slow_cold, 77.3 ns at slow_hot and 50.6 ns at fast_cold.
 
-The noise figures are .noise estimates of a circuit that is clocked only during calibration. At slow_hot the output noise power divides as the input pair 15%, the mirror 19%, M6 14%, M7 9%, RZ 6%, RIN and RF 16%, the calibration switches 11%, the DAC 3% and the sampling switch 4%, with M5 and the rest below 2%. The 1 kHz PSRR drops to 34 dB at slow_hot against 64 dB to 67 dB at the other corners; the cause has not been looked into.
+The noise figures are schematic .noise estimates of a circuit that is clocked only during calibration. At slow_hot the output noise power divides as the input pair 15%, the mirror 19%, M6 14%, M7 9%, RZ 6%, RIN and RF 16%, the calibration switches 11%, the DAC 3% and the sampling switch 4%, with M5 and the rest below 2%. The 1 kHz PSRR drops to 34 dB at slow_hot against 64 dB to 67 dB at the other corners; the cause has not been looked into.
 
 Calibration
 -----------
 
-Eight fixed-seed mismatch samples at each corner on the cal bench.
+Schematic, eight fixed-seed mismatch samples at each corner on the cal bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure (schematic)
      - limit
      - tt
      - slow_cold

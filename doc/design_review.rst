@@ -24,7 +24,7 @@ Findings
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
      - cal ends 1 µs after DONE and carries the 32 mismatch runs. whole runs nominal devices only. Faults are aimed at short benches.
-     - one cal run at slow_cold timed before the samples were used (run: 12.4 s CPU); the spec check of the sign-off run took 101 s on 8 cores (run). Faults: not yet run, none is built.
+     - one cal run at slow_cold timed before the samples were used (run: 12.4 s CPU); the spec check of the sign-off runs took about 100 s on 8 cores (run). Faults: not yet run, none is built.
    * - R3
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.

@@ -37,7 +37,7 @@ Every figure below is from the schematic netlists with the kit's estimated wire 
 | supply current, calibration idle | at most 0.6 mA | 0.367 mA | tt | met |
 | done time after EN | at most 20 µs | 17.97 µs | slow_cold | met |
 | offset after calibration, referred to VIN | at most 1.5 mV | 0.564 mV | slow_hot | met |
-| offset before trim, printed only | none | 4.95 mV | all samples | printed |
+| offset before trim, printed only | none | 4.95 mV | slow_hot | printed |
 | whole circuit at typical, settling | at most 100 ns | 57.9 ns | tt | met |
 | whole circuit at every corner, settling | at most 100 ns | 77.3 ns | slow_hot | met |
 | model, FSM bench, reset test, flow | several | not measured | | not built yet (pending) |
