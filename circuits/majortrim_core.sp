@@ -2,41 +2,41 @@
 
 .subckt majortrim_core VDD VSS GP GN VOUT VBN VBD CAL PRESET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
-* input pair with cascodes
-* w/l 60 near weak inversion, for the largest gm1 at 30 uA: gm1 over gm3 sets the first stage's noise
-* sigma(vth) 3.9 mV um / sqrt(15 um2) = 1.0 mV a device, about 1.4 mV for the pair, inside the trim range
-* the kit's lv nmos has an early voltage near 2 V, so without the cascodes the first stage gives only 25 dB
-XM1 S1 GN TAIL VSS sg13_lv_nmos w=30u l=0.5u ng=6
-XM1C D1 VCASN S1 VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XM2 S2 GP TAIL VSS sg13_lv_nmos w=30u l=0.5u ng=6
-XM2C O1 VCASN S2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
+* input pair
+* w/l 90 in weak inversion for the largest gm1 at 45 uA a side
+* l = 1.2u: the kit's lv nmos is dibl-limited (gm/gds near 30 at l = 1u), and a longer pair loads gn
+* and costs phase margin
+* sigma(vth) 3.9 mV um / sqrt(130 um2) = 0.34 mV a device
+* no cascodes: vdd - vsg6 - (vcm - vgs1) leaves about 0.3 V at ss, 85 C, 1.14 V for two stacked devices
+XM1 D1 GN TAIL VSS sg13_lv_nmos w=108u l=1.2u ng=18
+XM2 O1 GP TAIL VSS sg13_lv_nmos w=108u l=1.2u ng=18
 
 * mirror load
-* sized at (i5 + idac)/2, w/l 20 so gm3 stays near half of gm1 (the mirror was the largest noise source at w/l 40)
-* d1 sits 43 mV below o1 at tt; gds4 of 3 uS turns that into 0.13 uA, a 0.2 mV offset the trim removes
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4
-XM4 O1 D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4
+* w/l 30 at (i5 + idac)/2, so gm3 stays near half of gm1 and vsg3 leaves d1 close to o1
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=30u l=1u ng=6
+XM4 O1 D1 VDD VDD sg13_lv_pmos w=30u l=1u ng=6
 
-* cascode bias
-* a 1/16 copy of the load current (1.25u against 20u) through a dense diode on the tail, so vds of m1 and m2
-* follows the tail; a larger copy lifts vcasn and drops m2c into triode at slow_hot
-XMXP VCASN D1 VDD VDD sg13_lv_pmos w=1.25u l=1u
-XMXN VCASN VCASN TAIL VSS sg13_lv_nmos w=0.5u l=2u
+* output cascode bias
+* a 1/16 copy of the load current into a long diode: vbc follows the nmos threshold, so m7 keeps
+* 70 mV to 105 mV over vdsat and m7c stays saturated at vout = 0.45 V at every corner
+XMXP VBC D1 VDD VDD sg13_lv_pmos w=1.9u l=1u
+XMXN VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 
-* tail, 60 uA for slew rate, 6:1 from the bias diode
-XM5 TAIL VBN VSS VSS sg13_lv_nmos w=60u l=2u ng=12
+* tail, 90 uA for slew rate, 9:1 from the bias diode
+XM5 TAIL VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=18
 
 * second stage
-* m6 short for a small c1, wide so vsg6 leaves o1 at 0.58 V at slow_cold for the cascoded stack
-XM6 VOUT O1 VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
-* m7 long for output resistance, same length as the bias diode for a 25:1 mirror
-XM7 VOUT VBN VSS VSS sg13_lv_nmos w=250u l=2u ng=50
+* m6 at l = 0.8u: gds6 sets the second stage's gain once m7 is cascoded, the length is a trade with c1
+XM6 VOUT O1 VDD VDD sg13_lv_pmos w=240u l=0.8u ng=48
+* m7 at the bias diode's length for a 25:1 mirror, m7c wide so its vdsat leaves room at 0.45 V
+XM7C VOUT VBC S7 VSS sg13_lv_nmos w=500u l=1u ng=100
+XM7 S7 VBN VSS VSS sg13_lv_nmos w=250u l=2u ng=50
 
 * compensation
-* cc 0.8 pF (23u square at 1.5 fF/um2) sets gb near 80 MHz with gm1
-* rz about 1.9 kohm (7 squares) = (1 + (c1 + cl)/cc)/gm6 puts the lhp zero on p2
-XRZ O1 Z VSS rppd w=1u l=7u
-XCC Z VOUT cap_cmim w=23u l=23u
+* cc 1.5 pF (32u square): gm1 is 1.5 times the first cut's, so cc keeps beta*gb near 30 MHz
+* rz about 2.3 kohm (9 squares), tuned on the loop bench for phase margin against noise
+XRZ O1 Z VSS rppd w=1u l=9u
+XCC Z VOUT cap_cmim w=32u l=32u
 
 * preset switch
 * shorts o1 to vout so each trial starts near the detector threshold

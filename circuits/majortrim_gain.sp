@@ -2,10 +2,11 @@
 
 .subckt majortrim_gain VIN X VOUT VSS
 
-* rin one unit of about 5 kohm, rf two units in series so the ratio tracks
-XRIN VIN X VSS rppd w=2u l=38u
-XRF1 X RM VSS rppd w=2u l=38u
-XRF2 RM VOUT VSS rppd w=2u l=38u
+* rin one unit of about 4 kohm, rf two units in series so the ratio tracks
+* 4 kohm rather than 5 kohm: the resistors are a fifth of the output noise power
+XRIN VIN X VSS rppd w=2u l=30.4u
+XRF1 X RM VSS rppd w=2u l=30.4u
+XRF2 RM VOUT VSS rppd w=2u l=30.4u
 
 XW1 X VSS cparasitic c=10f
 .ends majortrim_gain
