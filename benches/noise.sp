@@ -30,7 +30,7 @@ let df = frequency[1,nf-1] - frequency[0,nf-2]
 let s = onoise_spectrum * onoise_spectrum
 let total_pw = mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 let group_pw = 0
-foreach dev xdut.xcore.xm1.nsg13_lv_nmos xdut.xcore.xm2.nsg13_lv_nmos xdut.xcore.xm1c.nsg13_lv_nmos xdut.xcore.xm2c.nsg13_lv_nmos
+foreach dev xdut.xcore.xm1.nsg13_lv_nmos xdut.xcore.xm2.nsg13_lv_nmos
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end
@@ -54,7 +54,7 @@ foreach dev xdut.xcore.xm6.nsg13_lv_pmos
 end
 let share_m6_pct = 100 * group_pw / total_pw
 let group_pw = 0
-foreach dev xdut.xcore.xm7.nsg13_lv_nmos
+foreach dev xdut.xcore.xm7.nsg13_lv_nmos xdut.xcore.xm7c.nsg13_lv_nmos xdut.xcore.xmxp.nsg13_lv_pmos xdut.xcore.xmxn.nsg13_lv_nmos
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end

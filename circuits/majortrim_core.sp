@@ -12,14 +12,15 @@ XM1 D1 GN TAIL VSS sg13_lv_nmos w=108u l=1.2u ng=18
 XM2 O1 GP TAIL VSS sg13_lv_nmos w=108u l=1.2u ng=18
 
 * mirror load
-* w/l 30 at (i5 + idac)/2, so gm3 stays near half of gm1 and vsg3 leaves d1 close to o1
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=30u l=1u ng=6
-XM4 O1 D1 VDD VDD sg13_lv_pmos w=30u l=1u ng=6
+* balance condition with the dac current: 49 uA in w/l 50 against 250 uA in m6's w/l 300, both at
+* l = 0.8u so vsg4 = vsg6 and d1 = o1, which took the offset before trim from 6 mV to 1.6 mV at slow_hot
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=40u l=0.8u ng=8
+XM4 O1 D1 VDD VDD sg13_lv_pmos w=40u l=0.8u ng=8
 
 * output cascode bias
-* a 1/16 copy of the load current into a long diode: vbc follows the nmos threshold, so m7 keeps
+* a 1/16 copy of the load current (2.5u against 40u) into a long diode: vbc follows the nmos threshold, so m7 keeps
 * 70 mV to 105 mV over vdsat and m7c stays saturated at vout = 0.45 V at every corner
-XMXP VBC D1 VDD VDD sg13_lv_pmos w=1.9u l=1u
+XMXP VBC D1 VDD VDD sg13_lv_pmos w=2.5u l=0.8u
 XMXN VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
 
 * tail, 90 uA for slew rate, 9:1 from the bias diode
