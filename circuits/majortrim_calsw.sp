@@ -15,7 +15,8 @@ XHN VCM CAL GN VSS sg13_lv_nmos w=2u l=0.13u
 XHP VCM CALB GN VDD sg13_lv_pmos w=4u l=0.13u
 
 * gp switch, always on
-* matches the series switch so both inputs see the same resistance and leakage
-XGN VCM VDD GP VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XGP VCM VSS GP VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* four times the series switch: its resistance is output noise at a gain of 3, and gp, unlike gn,
+* is outside the loop, so the extra capacitance costs no phase margin
+XGN VCM VDD GP VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XGP VCM VSS GP VDD sg13_lv_pmos w=80u l=0.13u ng=16
 .ends majortrim_calsw
