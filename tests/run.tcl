@@ -56,8 +56,12 @@ if {[catch {open $listPath r} channel]} {
 # running a measurement
 
 proc meas {script args} {
-    global root number
-    set path [file join $root meas $script.tcl]
+    global root
+    return [run_script [file join $root meas $script.tcl] {*}$args]
+}
+
+proc run_script {path args} {
+    global number
     set errorFile [file tempfile errorPath]
     close $errorFile
     set result [dict create status 0 stdout "" stderr "" figures {} malformed {}]
@@ -167,7 +171,7 @@ if {[llength $files] == 0} {
 }
 foreach file $files {
     set child [interp create]
-    foreach command {meas check check_figure check_text check_names check_fails} {
+    foreach command {meas run_script check check_figure check_text check_names check_fails} {
         interp alias $child $command {} $command
     }
     $child eval [list set cases [file join $here cases]]
