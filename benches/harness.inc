@@ -1,5 +1,14 @@
 * bench fixtures shared by the decks
 
+* sar common-mode reference
+* the sar's buffered 0.65 V reference has 500 ohm of output resistance, and its own 20 pF
+* decoupling capacitor sits at the pin (115.4 um square, 20.0 pF at typical)
+.subckt vcm_ref VCM VSS
+VREF REF VSS 0.65
+RREF REF VCM 500
+XCD VCM VSS cap_cmim w=115.4u l=115.4u
+.ends vcm_ref
+
 * sar sampling switch, closed, and its 2 pF array
 .subckt sar_load VOUT VDD VSS
 XSN VOUT VDD SMP VSS sg13_lv_nmos w=4u l=0.13u

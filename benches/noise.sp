@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
-vcm vcm 0 0.65
+xvcm vcm 0 vcm_ref
 vsig sig 0 dc 0.65 ac 1
 rsig sig vin 50
 

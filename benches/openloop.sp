@@ -2,7 +2,8 @@
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
-vcm vcm 0 0.65
+.include benches/harness.inc
+xvcm vcm 0 vcm_ref
 xbias ibias vbn vbd 0 majortrim_bias
 xcore vdd 0 gp gn vout vbn vbd 0 0 0 0 0 0 0 vdd majortrim_core
 

@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
-vcm vcm 0 0.65
+xvcm vcm 0 vcm_ref
 .include benches/harness.inc
 
 * output 0.45 V to 0.85 V at 1 us, back at 1.5 us

@@ -2,7 +2,7 @@
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
-vcm vcm 0 0.65
+xvcm vcm 0 vcm_ref
 * vin stays at vcm through the offset window, moves to 0.75 V, then steps to 0.55 V
 vsig sig 0 pwl(0 0.65 20.05u 0.65 20.051u 0.75 21.05u 0.75 21.051u 0.55)
 rsig sig vin 50
