@@ -1,19 +1,17 @@
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 proc trimCode {record times vdd at} {
-    set bits ""
+    set code 0
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set level [record::at $times [record::column $record v(trim$bit)] $at]
         if {$level > 0.8 * $vdd} {
-            append bits 1
-        } elseif {$level < 0.2 * $vdd} {
-            append bits 0
-        } else {
+            incr code [expr {1 << $bit}]
+        } elseif {$level >= 0.2 * $vdd} {
             record::fail [format "v(trim%d) is %.3f V at %.4f us, an undefined logic level" \
                 $bit $level [expr {1e6 * $at}]]
         }
     }
-    return $bits
+    return $code
 }
 
 record::run offset {
@@ -87,10 +85,8 @@ record::run offset {
     record::emit gp_gn_mv [expr {1e3 * $gateDifference}]
     record::emit vin_window_v $input
     record::emit offset_before_mv [expr {1e3 * abs($offsetBefore)}]
-    record::emit code_before $codeBefore %s
-    record::emit code_before_dec [scan $codeBefore %b] %d
-    record::emit code $code %s
-    record::emit code_dec [scan $code %b] %d
+    record::emit code_before $codeBefore %d
+    record::emit code $code %d
     record::emit recovery_ns [expr {1e9 * $recovery}]
     if {[info exists drawn]} {
         record::emit idd_ma [expr {1e3 * $drawn}]

@@ -4,7 +4,7 @@ proc offset {file args} {
 }
 
 set figures {en_us done_us offset_mv offset_signed_mv gp_gn_mv vin_window_v offset_before_mv
-             code_before code_before_dec code code_dec recovery_ns}
+             code_before code recovery_ns}
 
 # EN at 2.0005 us and DONE 3.2 us later in every case; recovery with a 20 ns time constant
 # from the rail into +/- 2 mV, 20 ns * ln(|rail - vout| / 2 mV)
@@ -22,10 +22,8 @@ check_figure offset.positive.offset_signed_mv $result offset_signed_mv 1.2 1e-4
 check_figure offset.positive.gp_gn_mv $result gp_gn_mv -1.2 1e-4
 check_figure offset.positive.vin_window_v $result vin_window_v 0.6 1e-6
 check_figure offset.positive.offset_before_mv $result offset_before_mv 4.8 1e-4
-check_text offset.positive.code_before $result code_before 100000
-check_text offset.positive.code_before_dec $result code_before_dec 32
-check_text offset.positive.code $result code 100111
-check_text offset.positive.code_dec $result code_dec 39
+check_text offset.positive.code_before $result code_before 32
+check_text offset.positive.code $result code 39
 check_figure offset.positive.recovery_ns $result recovery_ns [recovery 1.2 0.6524] 0.01
 check_figure offset.positive.idd_ma $result idd_ma 0.15 1e-5
 
@@ -36,21 +34,19 @@ check_figure offset.negative.offset_mv $result offset_mv 1.2 1e-4
 check_figure offset.negative.offset_signed_mv $result offset_signed_mv -1.2 1e-4
 check_figure offset.negative.gp_gn_mv $result gp_gn_mv 1.2 1e-4
 check_figure offset.negative.offset_before_mv $result offset_before_mv 4.8 1e-4
-check_text offset.negative.code $result code 011001
-check_text offset.negative.code_dec $result code_dec 25
+check_text offset.negative.code $result code 25
 check_figure offset.negative.recovery_ns $result recovery_ns [recovery 0.0 0.6476] 0.01
 check_fails offset.negative.no_idd_column [offset offset_negative.txt --idd i(vdd)] {no column 'i\(vdd\)'}
 
 # worse after trimming than before, with a DONE glitch ahead of EN and the midcode
 # loaded from reset at 0.5 us
 set result [offset offset_worse.txt --idd i(vdd)]
-check_text offset.worse.code_before $result code_before 100000
+check_text offset.worse.code_before $result code_before 32
 check_figure offset.worse.done_us $result done_us 3.2 1e-6
 check_figure offset.worse.offset_mv $result offset_mv 3.0 1e-4
 check_figure offset.worse.offset_before_mv $result offset_before_mv 0.6 1e-4
 check_figure offset.worse.gp_gn_mv $result gp_gn_mv -3.0 1e-4
-check_text offset.worse.code $result code 011010
-check_text offset.worse.code_dec $result code_dec 26
+check_text offset.worse.code $result code 26
 check_figure offset.worse.recovery_ns $result recovery_ns [recovery 1.2 0.656] 0.01
 
 # refusals
