@@ -6,6 +6,13 @@ xvcm vcm 0 vcm_ref
 vsig sig 0 0.65
 rsig sig vin 50
 
+* trim_step 1 holds the trim with static logic for the dc step from code 32 to 33, and 0 runs
+* the fsm. xdut stays the same instance across the reset, so the step is taken on the sample's
+* own mismatch draw (dc_offset_mv, signed, matches offset_before_mv of the transient).
+.param trim_step=1
+.if (trim_step == 1)
+xlogic trim0 trim1 trim2 trim3 trim4 trim5 cal preset vdd 0 static_logic code=32
+.else
 * clock rises at 1 us and every 2 us after, en rises 30 ns after the buffered edge at 1 us
 vclk clksrc 0 pulse({vdd} 0 0 1n 1n 999n 2u)
 rclk clksrc clkin 50
@@ -16,8 +23,9 @@ ven ensrc 0 pwl(0 0 1.031u 0 1.032u {vdd})
 ren ensrc en 50
 
 .model majortrim_cal_cosim d_cosim simulation="$ROOT/build/cosim/majortrim_cal_cosim.so" delay=100p
-.include benches/fsm.inc
 xfsm clk rst_n en det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 majortrim_fsm
+.endif
+.include benches/fsm.inc
 
 xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det majortrim_top
 .include circuits/majortrim_top.sp
@@ -29,6 +37,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal) v(det)
+
+* trim step referred to vin
+* gmin stepping fails on this circuit and costs about a second an op, so the two dc points go
+* straight to source stepping. the reset brings the default back for the transient.
+option gminsteps=0
+op
+let offset_reset = (v(vout) - v(vcm)) / 2
+alter @v.xlogic.vb0[dc] = @vdd[dc]
+op
+let dac_step_mv = 1e3 * ((v(vout) - v(vcm)) / 2 - op1.offset_reset)
+let dc_offset_mv = 1e3 * op1.offset_reset
+print dac_step_mv dc_offset_mv
+echo "$&dac_step_mv" > dac_step.txt
+
+* calibration
+alterparam trim_step=0
+reset
 tran 5n 20.2u 0 5n
 wrdata cal.dat v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc

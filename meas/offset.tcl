@@ -15,10 +15,18 @@ proc trimCode {record times vdd at} {
 }
 
 record::run offset {
-    set options [record::options $argv {idd "" gp v(gp) gn v(gn)} {file vdd}]
+    set options [record::options $argv {idd "" gp v(gp) gn v(gn) step-mv ""} {file vdd}]
     set vdd [record::number [dict get $options vdd] --vdd]
     if {$vdd <= 0} {
         record::fail "--vdd must be positive"
+    }
+
+    # trim step referred to vin, either sign
+    if {[dict exists $argv --step-mv]} {
+        set step [record::number [dict get $options step-mv] --step-mv]
+        if {$step == 0} {
+            record::fail "--step-mv is zero, so the offset has no size in steps"
+        }
     }
 
     set record [record::load [dict get $options file] time]
@@ -82,6 +90,9 @@ record::run offset {
     record::emit done_us [expr {1e6 * ($done - $en)}]
     record::emit offset_mv [expr {1e3 * abs($offset)}]
     record::emit offset_signed_mv [expr {1e3 * $offset}]
+    if {[info exists step]} {
+        record::emit offset_lsb [expr {1e3 * $offset / abs($step)}]
+    }
     record::emit gp_gn_mv [expr {1e3 * $gateDifference}]
     record::emit vin_window_v $input
     record::emit offset_before_mv [expr {1e3 * abs($offsetBefore)}]

@@ -49,6 +49,19 @@ check_figure offset.worse.gp_gn_mv $result gp_gn_mv -3.0 1e-4
 check_text offset.worse.code $result code 26
 check_figure offset.worse.recovery_ns $result recovery_ns [recovery 1.2 0.656] 0.01
 
+# offset in trim steps, offset_signed_mv over |--step-mv|
+set result [offset offset_positive.txt --step-mv -0.6]
+check_names offset.lsb.output $result [list {*}$figures offset_lsb]
+check_figure offset.lsb.negative_step $result offset_lsb 2.0 1e-4
+check_figure offset.lsb.positive_step [offset offset_positive.txt --step-mv 0.6] offset_lsb 2.0 1e-4
+check_figure offset.lsb.negative_offset [offset offset_negative.txt --step-mv -0.4] offset_lsb -3.0 1e-4
+check_figure offset.lsb.exponent [offset offset_negative.txt --step-mv 8e-1] offset_lsb -1.5 1e-4
+check_fails offset.lsb.empty_step [offset offset_positive.txt --step-mv ""] {--step-mv: '' is not a number}
+check_fails offset.lsb.garbled_step [offset offset_positive.txt --step-mv 0.6O] {--step-mv: '0.6O' is not a number}
+check_fails offset.lsb.nan_step [offset offset_positive.txt --step-mv nan] {--step-mv: 'nan' is not a number}
+check_fails offset.lsb.zero_step [offset offset_positive.txt --step-mv 0.0] {--step-mv is zero}
+check_fails offset.lsb.no_value [offset offset_positive.txt --step-mv] {options come in pairs}
+
 # refusals
 check_fails offset.no_done [offset offset_no_done.txt] {v\(done\) never rises}
 check_fails offset.short [offset offset_short.txt] {before DONE \+ 1 us}
