@@ -4,17 +4,37 @@ SIGNOFF_CONFIG := signoff/majortrim.toml
 SIGNOFF_ALL    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 
-.PHONY: all test meas-test signoff sim plot clean
+# debian packages behind the targets, as command:package
+PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
+
+.PHONY: all setup test meas-test signoff sim plot clean
 
 all: cosim
 
+# installs only what is missing, so a machine that has everything needs no root and no network
+setup:
+	@missing=""; \
+	for pair in $(PACKAGES); do \
+	  command -v $${pair%%:*} > /dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" != 0 ]; then echo "setup: missing packages:$$missing; run make setup as root"; exit 1; fi; \
+	  echo "setup: installing$$missing"; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -q && apt-get install -y -q $$missing; \
+	fi; \
+	for pair in $(PACKAGES); do \
+	  command -v $${pair%%:*} > /dev/null || { echo "setup: $${pair%%:*} is still missing"; exit 1; }; \
+	done
+
 # whole circuit at typical, nominal devices
-sim: all
+sim: setup all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner tt --samples 0
 	$(MAKE) plot
 
+# gnuplot 6.0 crashes when HOME is set but empty, so HOME is unset then
 plot:
-	tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
+	$(if $(HOME),,env -u HOME) tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
 
 meas-test:
 	tclsh tests/run.tcl
@@ -28,7 +48,7 @@ signoff: all
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not green"; exit 1; }; \
 	done
 
-test: meas-test signoff
+test: setup meas-test signoff
 
 clean:
 	rm -rf build

@@ -53,6 +53,8 @@ make test    # what CI runs: measurement tests, then signoff run on every config
 
 `make sim` prints the bench's figures (done_us, code, offset_mv, settle_ns, idd_ma and more) and plots VOUT and the trim code. A copy of that plot is doc/whole_tt.png.
 
+Both targets first run `make setup`, which installs the Debian packages that the targets use (make, g++, tcl, gnuplot-nox) when one of them is missing. That needs root.
+
 ## Tools
 
 The project needs these tools on PATH:
