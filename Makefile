@@ -7,7 +7,7 @@ SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 # debian packages behind the targets, as command:package
 PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
-.PHONY: all setup test meas-test signoff sim plot clean
+.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean
 
 all: cosim
 
@@ -33,8 +33,10 @@ sim: setup all
 	$(MAKE) plot
 
 # gnuplot 6.0 crashes when HOME is set but empty, so HOME is unset then
+GNUPLOT_ENV    := $(if $(HOME),,env -u HOME)
+
 plot:
-	$(if $(HOME),,env -u HOME) tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
+	$(GNUPLOT_ENV) tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
 
 meas-test:
 	tclsh tests/run.tcl
@@ -49,6 +51,24 @@ signoff: all
 	done
 
 test: setup meas-test signoff
+
+# sweeps beyond sign-off, kept out of signoff/ so that CI never runs them
+# SWEEP_CORNERS (names with commas between them) and SWEEP_SAMPLES shorten a trial run
+SWEEP_JOBS     ?= 2
+SWEEP_CORNERS  ?=
+SWEEP_SAMPLES  ?=
+SWEEP_COMMAND   = make $@$(if $(SWEEP_CORNERS), SWEEP_CORNERS=$(SWEEP_CORNERS))$(if $(SWEEP_SAMPLES), SWEEP_SAMPLES=$(SWEEP_SAMPLES))
+
+# signoff fails the run on a missed row, which a sweep only reports, so its status is not used.
+# the table script fails instead unless every row has a value at every corner and sample.
+crossings mismatch: setup all
+	tclsh scripts/sweep.tcl config --from sweeps/$@.toml --to build/sweeps/$@.toml \
+	  --reference $(SIGNOFF_CONFIG) --limits signoff/majortrim.limits.toml \
+	  --corners "$(SWEEP_CORNERS)" --samples "$(SWEEP_SAMPLES)"
+	rm -f build/signoff/$@/report.json build/signoff/$@/spec/values.csv
+	signoff run build/sweeps/$@.toml --only spec -j $(SWEEP_JOBS) --out build/signoff/$@ 2>&1 | tee build/sweeps/$@.log
+	$(GNUPLOT_ENV) tclsh scripts/sweep.tcl $@ --config build/sweeps/$@.toml --run build/signoff/$@ \
+	  --command "$(SWEEP_COMMAND)"
 
 clean:
 	rm -rf build
