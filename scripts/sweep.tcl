@@ -44,10 +44,10 @@ proc tomlValue {path lineNumber text} {
     return [record::number $text "$path: line $lineNumber"]
 }
 
-# list of tables, each a dict of header, line (where it starts) and keys
+# list of tables, each a dict of header and keys
 proc tomlTables {path} {
     set tables {}
-    set current [dict create header "" line 1 keys {}]
+    set current [dict create header "" keys {}]
     set lineNumber 0
     foreach line [split [readText $path] \n] {
         incr lineNumber
@@ -57,7 +57,7 @@ proc tomlTables {path} {
         }
         if {[regexp {^\[\[?[\w.]+\]\]?$} $line]} {
             lappend tables $current
-            set current [dict create header $line line $lineNumber keys {}]
+            set current [dict create header $line keys {}]
         } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
             dict set current keys $key [tomlValue $path $lineNumber $value]
         } else {
