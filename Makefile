@@ -4,17 +4,39 @@ SIGNOFF_CONFIG := signoff/majortrim.toml
 SIGNOFF_ALL    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 
-.PHONY: all test meas-test signoff sim plot clean
+# debian packages behind the targets, as command:package
+PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
+
+.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean
 
 all: cosim
 
+# installs only what is missing, so a machine that has everything needs no root and no network
+setup:
+	@missing=""; \
+	for pair in $(PACKAGES); do \
+	  command -v $${pair%%:*} > /dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" != 0 ]; then echo "setup: missing packages:$$missing; run make setup as root"; exit 1; fi; \
+	  echo "setup: installing$$missing"; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -q && apt-get install -y -q $$missing; \
+	fi; \
+	for pair in $(PACKAGES); do \
+	  command -v $${pair%%:*} > /dev/null || { echo "setup: $${pair%%:*} is still missing"; exit 1; }; \
+	done
+
 # whole circuit at typical, nominal devices
-sim: all
+sim: setup all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner tt --samples 0
 	$(MAKE) plot
 
+# gnuplot 6.0 crashes when HOME is set but empty, so HOME is unset then
+GNUPLOT_ENV    := $(if $(HOME),,env -u HOME)
+
 plot:
-	tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
+	$(GNUPLOT_ENV) tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
 
 meas-test:
 	tclsh tests/run.tcl
@@ -28,7 +50,25 @@ signoff: all
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not green"; exit 1; }; \
 	done
 
-test: meas-test signoff
+test: setup meas-test signoff
+
+# sweeps beyond sign-off, kept out of signoff/ so that CI never runs them
+# SWEEP_CORNERS (names with commas between them) and SWEEP_SAMPLES shorten a trial run
+SWEEP_JOBS     ?= 2
+SWEEP_CORNERS  ?=
+SWEEP_SAMPLES  ?=
+SWEEP_COMMAND   = make $@$(if $(SWEEP_CORNERS), SWEEP_CORNERS=$(SWEEP_CORNERS))$(if $(SWEEP_SAMPLES), SWEEP_SAMPLES=$(SWEEP_SAMPLES))
+
+# signoff fails the run on a missed row, which a sweep only reports, so its status is not used.
+# the table script fails instead unless every row has a value at every corner and sample.
+crossings mismatch: setup all
+	tclsh scripts/sweep.tcl config --from sweeps/$@.toml --to build/sweeps/$@.toml \
+	  --reference $(SIGNOFF_CONFIG) --limits signoff/majortrim.limits.toml \
+	  --corners "$(SWEEP_CORNERS)" --samples "$(SWEEP_SAMPLES)"
+	rm -f build/signoff/$@/report.json build/signoff/$@/spec/values.csv
+	signoff run build/sweeps/$@.toml --only spec -j $(SWEEP_JOBS) --out build/signoff/$@ 2>&1 | tee build/sweeps/$@.log
+	$(GNUPLOT_ENV) tclsh scripts/sweep.tcl $@ --config build/sweeps/$@.toml --run build/signoff/$@ \
+	  --command "$(SWEEP_COMMAND)"
 
 clean:
 	rm -rf build
