@@ -86,6 +86,15 @@ proc named {tables header} {
     return $found
 }
 
+proc includes {path} {
+    foreach table [tomlTables $path] {
+        if {[dict get $table header] eq "" && [dict exists $table keys include]} {
+            return [dict get $table keys include]
+        }
+    }
+    return {}
+}
+
 proc same {first second} {
     if {[string is double -strict $first] && [string is double -strict $second]} {
         return [expr {$first == $second}]
@@ -118,14 +127,13 @@ proc configure {options} {
     set text [readText $from]
     set tables [tomlTables $from]
 
-    # the same cells, options and benches as sign-off
-    set reference [readText [dict get $options reference]]
-    set start [string first "\n\[library\]" $reference]
-    if {$start < 0} {
-        record::fail "[dict get $options reference]: no \[library\] table"
+    # the same cells, options and benches as sign-off, through the file that both include
+    set shared [lsearch -all -inline -not -glob [includes [dict get $options reference]] *.limits.toml]
+    if {$shared eq ""} {
+        record::fail "[dict get $options reference]: it includes no benches file beside its limits"
     }
-    if {[string first [string range $reference $start+1 end] $text] < 0} {
-        record::fail "$from: the part from \[library\] on differs from [dict get $options reference]; copy it again"
+    if {[includes $from] ne $shared} {
+        record::fail "$from: it must include $shared, as [dict get $options reference] does"
     }
 
     # the specification's corners and limits, never eased
