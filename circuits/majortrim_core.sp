@@ -57,13 +57,6 @@ XD3 D1 O1 VBD TRIM3 VDD VSS majortrim_dac_group units=8
 XD4 D1 O1 VBD TRIM4 VDD VSS majortrim_dac_group units=16
 XD5 D1 O1 VBD TRIM5 VDD VSS majortrim_dac_group units=32
 
-* wire loads
-XW1 O1 VSS cparasitic c=15f
-XW2 D1 VSS cparasitic c=10f
-XW3 TAIL VSS cparasitic c=10f
-XW4 VOUT VSS cparasitic c=20f
-XW5 GN VSS cparasitic c=8f
-XW6 GP VSS cparasitic c=8f
 .ends majortrim_core
 
 .subckt majortrim_core_inv Y A VDD VSS
