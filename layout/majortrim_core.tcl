@@ -323,9 +323,10 @@ rect m3 [expr {[column MXP 0] - 0.2}] [expr {$y5 + 0.355}] [expr {$x_gap + 3.5}]
 set x [column MXP 1]
 rect m1 [expr {$x - 0.13}] $y5 [expr {$x + 0.13}] $vdd_rail
 
+# the VDD bus lies between the O1 gate line and the VOUT bus, to keep O1 off VOUT
 mos out pmos $w_out $l_out $nf_out $x_right $y5
-bus out [range 0 $nf_out 2] 0.4 1.9 [column out 0] [column out $nf_out]
-bus out [range 1 $nf_out 2] -1.9 -0.4 [column out 0] [expr {$x_right_end + 4.5}]
+bus out [range 0 $nf_out 2] -1.9 -0.4 [column out 0] [column out $nf_out]
+bus out [range 1 $nf_out 2] 0.4 1.9 [column out 0] [expr {$x_right_end + 4.5}]
 gatebar out top [range 0 [expr {$nf_out - 1}]] [expr {$x_left + 2.5}] [column out $nf_out]
 
 # ties and well
@@ -353,7 +354,7 @@ foreach x [list [expr {$x_right - 20}] $x_right [expr {$x_right + 20}]] {
 set x_vout [expr {$x_right + 10}]
 set x_vout2 [expr {$x_right - 10}]
 foreach x [list $x_vout2 $x_vout] y [list $y5 $top] {
-    trunk $x $y3 $y [list [expr {$y3 + 1.15}] [expr {$y4 + 1.15}] [expr {$y5 + 1.15}]]
+    trunk $x $y3 $y [list [expr {$y3 + 1.15}] [expr {$y4 + 1.15}] [expr {$y5 - 1.15}]]
 }
 foreach x [list [expr {$left - 2.5}] [expr {$x_right_end + 2.5}]] {
     trunk $x [lindex $rails 0] [lindex $rails end] [list [expr {$y1 - 1.15}] [expr {$y2 - 1.15}]]
@@ -361,7 +362,7 @@ foreach x [list [expr {$left - 2.5}] [expr {$x_right_end + 2.5}]] {
         stack 1 4 $x $y
     }
 }
-foreach x [list [expr {$left - 4.0}] [expr {$x_right_end + 4.0}]] y [list $y5 [expr {$y5 - 1.15}]] {
+foreach x [list [expr {$left - 4.0}] [expr {$x_right_end + 4.0}]] y [list $y5 [expr {$y5 + 1.15}]] {
     trunk $x $y $vdd_rail [list $y]
     stack 1 4 $x $vdd_rail
 }
