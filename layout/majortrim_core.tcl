@@ -250,7 +250,7 @@ foreach row {a b} y [list $y3 $y4] pattern {ABBA BAAB} {
     for {set k 0} {$k < $nf_pair} {incr k} {
         lappend [expr {[string index $pattern [expr {$k % 4}]] eq "A" ? "a" : "b"}] $k
     }
-    # a drain column is M1's when the finger on its left, or at the right end on its right, is
+    # drain column k is finger k's, the last column that of the finger on its left
     set d1 {}
     set o1 {}
     for {set k 0} {$k <= $nf_pair} {incr k 2} {
