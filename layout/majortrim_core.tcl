@@ -1,4 +1,4 @@
-# sizes from circuits/majortrim_core.sp: total width and length in um, fingers
+# sizes from circuits/majortrim_core.sp as total width and length in um and fingers
 array set size {
     M1        {nmos 108  1.2  18}
     M2        {nmos 108  1.2  18}
@@ -21,7 +21,7 @@ array set size {
     CC        {cap_cmim 32 32}
 }
 
-# dac units, top row first: digit k is a unit of group TRIMk, H the half-step unit
+# dac units with the top row first, digit k for a unit of group TRIMk and H for the half-step unit
 set dac_map {
     3545
     5254
@@ -221,7 +221,7 @@ set rails [list [expr {$y1 - $half1 - $gap / 2.0}] [expr {$y1 + $half1 + $gap / 
 set vdd_rail [expr {$y5 + $half5 + $gap / 2.0}]
 set top [expr {$vdd_rail + 0.6}]
 
-# left column: pair, tail, load; right column: output stage; MXN and the bias trunks between
+# pair, tail and load in the left column, output stage in the right, MXN and the bias trunks between
 set n_tail [expr {$nf_tail / 2}]
 set n_sink [expr {$nf_sink / 2}]
 set n_casc [expr {$nf_casc / 2}]
@@ -368,7 +368,7 @@ foreach x [list [expr {$left - 4.0}] [expr {$x_right_end + 4.0}]] y [list $y5 [e
 }
 
 
-# logic row above the load: trim inverters and steering switches, preset and half-step switches
+# logic row above the load with the trim inverters, steering, preset and half-step switches
 
 lassign [sizes inverter] - w_invn l_inv - - w_invp
 set y_pmos [expr {$vdd_rail + 1.2}]
@@ -477,7 +477,7 @@ rect m3 [expr {$x_tgate + 0.1}] [expr {$y_source - 0.15}] [expr {$x_vout2 + 0.5}
 trunk $x_vout2 $y5 $y_source [list $y_source]
 
 
-# dac: cells of two units on a shared source, 64 active units inside a ring of dummies
+# dac of paired units on a shared source, 64 active units inside a ring of dummies
 
 lassign [fingers unit] - w_unit l_unit
 set cell_width [width 2 $l_unit]
@@ -503,7 +503,7 @@ for {set r 0} {$r < $rows} {incr r} {
         mos unit_${r}_$j nmos $w_unit $l_unit 2 $x $y conn_gates 1 viagate 0 viasrc 0 viadrn [expr {$active ? 100 : 0}] botc 0
         rect m1 [expr {$x - 0.15}] [expr {$y - $row_pitch / 2.0}] [expr {$x + 0.15}] $y
         if {!$active} {
-            # dummy: gate, source and both drains on the tie below
+            # dummy with gate, source and both drains on the tie below
             rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.5}]
             foreach k {0 2} {
                 set x_drain [column unit_${r}_$j $k]
@@ -570,7 +570,7 @@ lassign [sizes RZ] - w_rz l_rz
 lassign [sizes CC] - w_cc l_cc
 set x_rz [expr {$dac_right + 4.0}]
 set y_rz [expr {$vdd_rail + 1.6 + $l_rz / 2.0 + 0.6}]
-# bar 0: the kit's bar contacts break CntB.h1
+# bar 0, since the kit's bar contacts break CntB.h1
 place RZ rppd $x_rz $y_rz w $w_rz l $l_rz bar 0 guard 0
 set y_o1_end [expr {$y_rz - $l_rz / 2.0 - 0.24}]
 set y_z_end [expr {$y_rz + $l_rz / 2.0 + 0.24}]
@@ -583,7 +583,8 @@ units internal
 sg13g2::via5_draw
 units microns
 
-# guard 0, since a guard ring makes it a cap_rfcmim; top plate on Z, bottom plate (metal5) on VOUT
+# guard 0, since a guard ring makes it a cap_rfcmim
+# top plate on Z, bottom plate (metal5) on VOUT
 set side [expr {$w_cc + 1.2}]
 set x_cc [expr {$x_rz + 3.0 + $side / 2.0}]
 set y_cc [expr {$vdd_rail + 1.6 + $side / 2.0}]
