@@ -24,70 +24,42 @@ setplot noise1
 wrdata noise.dat onoise_spectrum
 
 * main contributors, as shares of the output noise power from 1 kHz to 1 GHz
-* each share is the trapezoid integral of a device's squared output density over the total's
+* each share is the trapezoid integral of a device's squared output density over the total's.
+* the extracted core's devices carry no schematic names, so the core is what the named groups
+* leave, together with the small terms of the detector and the sources.
 let nf = length(frequency)
 let df = frequency[1,nf-1] - frequency[0,nf-2]
 let s = onoise_spectrum * onoise_spectrum
 let total_pw = mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-let group_pw = 0
-foreach dev xdut.xcore.xm1.nsg13_lv_nmos xdut.xcore.xm2.nsg13_lv_nmos
-  let s = onoise_n.$dev * onoise_n.$dev
-  let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-end
-let share_pair_pct = 100 * group_pw / total_pw
-let group_pw = 0
-foreach dev xdut.xcore.xm3.nsg13_lv_pmos xdut.xcore.xm4.nsg13_lv_pmos
-  let s = onoise_n.$dev * onoise_n.$dev
-  let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-end
-let share_mirror_pct = 100 * group_pw / total_pw
-let group_pw = 0
-foreach dev xdut.xcore.xm5.nsg13_lv_nmos
-  let s = onoise_n.$dev * onoise_n.$dev
-  let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-end
-let share_m5_pct = 100 * group_pw / total_pw
-let group_pw = 0
-foreach dev xdut.xcore.xm6.nsg13_lv_pmos
-  let s = onoise_n.$dev * onoise_n.$dev
-  let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-end
-let share_m6_pct = 100 * group_pw / total_pw
-let group_pw = 0
-foreach dev xdut.xcore.xm7.nsg13_lv_nmos xdut.xcore.xm7c.nsg13_lv_nmos xdut.xcore.xmxp.nsg13_lv_pmos xdut.xcore.xmxn.nsg13_lv_nmos
-  let s = onoise_n.$dev * onoise_n.$dev
-  let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-end
-let share_m7_pct = 100 * group_pw / total_pw
-let group_pw = 0
-foreach dev xdut.xcore.xrz.nr1
-  let s = onoise_n.$dev * onoise_n.$dev
-  let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
-end
-let share_rz_pct = 100 * group_pw / total_pw
+let named_pw = 0
 let group_pw = 0
 foreach dev xdut.xgain.xrin.nr1 xdut.xgain.xrf1.nr1 xdut.xgain.xrf2.nr1
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end
 let share_resistors_pct = 100 * group_pw / total_pw
+let named_pw = named_pw + group_pw
 let group_pw = 0
 foreach dev xdut.xcalsw.xsn.nsg13_lv_nmos xdut.xcalsw.xsp.nsg13_lv_pmos xdut.xcalsw.xgn.nsg13_lv_nmos xdut.xcalsw.xgp.nsg13_lv_pmos
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end
 let share_calsw_pct = 100 * group_pw / total_pw
+let named_pw = named_pw + group_pw
 let group_pw = 0
-foreach dev xdut.xcore.xd0.xu.nsg13_lv_nmos xdut.xcore.xd1.xu.nsg13_lv_nmos xdut.xcore.xd2.xu.nsg13_lv_nmos xdut.xcore.xd3.xu.nsg13_lv_nmos xdut.xcore.xd4.xu.nsg13_lv_nmos xdut.xcore.xd5.xu.nsg13_lv_nmos
+foreach dev xdut.xbias.xmb.nsg13_lv_nmos xdut.xbias.xrbn.nr1 xdut.xbias.xrbd.nr1
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end
-let share_dac_pct = 100 * group_pw / total_pw
+let share_bias_pct = 100 * group_pw / total_pw
+let named_pw = named_pw + group_pw
 let group_pw = 0
 foreach dev xload.xsn.nsg13_lv_nmos xload.xsp.nsg13_lv_pmos
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end
 let share_load_pct = 100 * group_pw / total_pw
-print share_pair_pct share_mirror_pct share_m5_pct share_m6_pct share_m7_pct share_rz_pct share_resistors_pct share_calsw_pct share_dac_pct share_load_pct
+let named_pw = named_pw + group_pw
+let share_core_pct = 100 * (total_pw - named_pw) / total_pw
+print share_resistors_pct share_calsw_pct share_bias_pct share_load_pct share_core_pct
 .endc

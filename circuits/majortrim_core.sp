@@ -12,23 +12,25 @@ XM1 D1 GN TAIL VSS sg13_lv_nmos w=108u l=1.2u ng=18
 XM2 O1 GP TAIL VSS sg13_lv_nmos w=108u l=1.2u ng=18
 
 * mirror load
-* balance condition with the dac current: 49 uA in w/l 50 against 250 uA in m6's w/l 300, both at
-* l = 0.8u so vsg4 = vsg6 and d1 = o1, which took the offset before trim from 6 mV to 1.6 mV at slow_hot
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=40u l=0.8u ng=8
-XM4 O1 D1 VDD VDD sg13_lv_pmos w=40u l=0.8u ng=8
+* balance condition with the dac current: 49 uA in w/l 87 against 250 uA in m6's w/l 450, both at
+* l = 0.8u, so vsg4 = vsg6 and d1 = o1 (the first stage has only 25 dB, so any d1 - o1 is offset)
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=70u l=0.8u ng=14
+XM4 O1 D1 VDD VDD sg13_lv_pmos w=70u l=0.8u ng=14
 
 * output cascode bias
-* a 1/16 copy of the load current (2.5u against 40u) into a long diode: vbc follows the nmos threshold, so m7 keeps
-* 70 mV to 105 mV over vdsat and m7c stays saturated at vout = 0.45 V at every corner
-XMXP VBC D1 VDD VDD sg13_lv_pmos w=2.5u l=0.8u
-XMXN VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u
+* an eighth of the load current (8.75u against 70u) into a short diode near strong inversion, whose
+* vgs falls with temperature as fast as vgs7c plus vdsat7 do, so m7 and m7c both keep 60 mV over
+* vdsat at vout = 0.45 V from 0 C to 85 C
+XMXP VBC D1 VDD VDD sg13_lv_pmos w=8.75u l=0.8u ng=2
+XMXN VBC VBC VSS VSS sg13_lv_nmos w=0.6u l=0.8u
 
 * tail, 90 uA for slew rate, 9:1 from the bias diode
 XM5 TAIL VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=18
 
 * second stage
-* m6 at l = 0.8u: gds6 sets the second stage's gain once m7 is cascoded, the length is a trade with c1
-XM6 VOUT O1 VDD VDD sg13_lv_pmos w=240u l=0.8u ng=48
+* with m7 cascoded, gds6 sets the second stage's gain. w/l 450 keeps vdsat6 low enough that the gain
+* holds 60 dB at vout = 0.85 V and 1.14 V, against the c1 it adds
+XM6 VOUT O1 VDD VDD sg13_lv_pmos w=360u l=0.8u ng=72
 * m7 at the bias diode's length for a 25:1 mirror, m7c wide so its vdsat leaves room at 0.45 V
 XM7C VOUT VBC S7 VSS sg13_lv_nmos w=500u l=1u ng=100
 XM7 S7 VBN VSS VSS sg13_lv_nmos w=250u l=2u ng=50

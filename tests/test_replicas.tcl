@@ -1,0 +1,34 @@
+# the stack margins of the openloop bench are read on copies of the core's devices,
+# so every copy must keep the schematic's size
+
+set root [file dirname [file dirname $cases]]
+
+proc sizes {path pattern} {
+    set found [dict create]
+    if {[catch {open $path r} channel]} {
+        return $found
+    }
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase $pattern $line -> name model]
+            && [regexp {w=(\S+)} $line -> width] && [regexp {l=(\S+)} $line -> length]} {
+            set fingers 1
+            regexp {ng=(\S+)} $line -> fingers
+            dict set found [string tolower $name] [list $model $width $length $fingers]
+        }
+    }
+    close $channel
+    return $found
+}
+
+set schematic [sizes [file join $root circuits majortrim_core.sp] {^X(M\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)}]
+set copies [sizes [file join $root benches openloop.inc] {^xr_(m\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)}]
+
+check replicas.found [expr {[dict size $copies] == 8}] "found [dict size $copies] copies in benches/openloop.inc, expected 8"
+dict for {name size} $copies {
+    if {![dict exists $schematic $name]} {
+        check replicas.$name 0 "no device X[string toupper $name] in circuits/majortrim_core.sp"
+    } else {
+        check replicas.$name [expr {[dict get $schematic $name] eq $size}] \
+            "copy {$size}, schematic {[dict get $schematic $name]}"
+    }
+}
