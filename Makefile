@@ -7,7 +7,7 @@ SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 # debian packages behind the targets, as command:package
 PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
-.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-png
+.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png
 
 all: cosim
 
@@ -50,7 +50,7 @@ signoff: all
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not green"; exit 1; }; \
 	done
 
-test: setup layout meas-test signoff
+test: setup layout-rules meas-test signoff
 
 # sweeps beyond sign-off, kept out of signoff/ so that CI never runs them
 # SWEEP_CORNERS (names with commas between them) and SWEEP_SAMPLES shorten a trial run
@@ -88,6 +88,11 @@ $(LAYOUT_DIR)/majortrim_core.gds: layout/majortrim_core.tcl layout/extblock.py
 	! grep -E 'Error|must be' $(LAYOUT_DIR)/magic.log
 	test -f $@ && test -f $(LAYOUT_DIR)/majortrim_core.mag
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the project's own measure of the substrate-tie distance and the wide-metal spaces; the kit's
+# drc in signoff stays the judge of both rules
+layout-rules: layout
+	tclsh layout/rules.tcl $(LAYOUT_DIR)/majortrim_core.mag | tee $(LAYOUT_DIR)/rules.txt
 
 layout-png: doc/majortrim_core_layout.png
 

@@ -88,4 +88,48 @@ With the mirror at W/L = 30 and L = 1 µm, the cal bench gave offset_before_mv o
 
 Cause. The mirror ran at twice M6's current density and at another length, so D1 and O1 differed by about 50 mV. The first stage has only 25 dB of gain, so that difference is a few millivolts at the input, and it spends a third of the trim range.
 
-Fix. M3 and M4 are 40 µm/0.8 µm, at M6's length and current density with the DAC current included, as the balance condition asks. The nominal offset before trim fell to 1.6 mV at slow_hot and 1.3 mV at fast_cold.
+Fix. M3 and M4 were set to M6's length and current density with the DAC current included, as the balance condition asks (40 µm/0.8 µm, later 70 µm/0.8 µm with M6 at 360 µm, see below). The nominal offset before trim fell to 0.37 mV at tt.
+
+M7C out of saturation at the bottom of the output range when hot
+----------------------------------------------------------------
+
+With VOUT held at 0.45 V by the openloop bench's servo, M7C kept only 42 mV over VDSAT at ff, 85 °C and 1.14 V, and 47 mV at tt, 85 °C and 1.14 V, while M7 had 88 mV there and only 53 mV at 0 °C.
+
+Cause. The cascode gate VBC came from a 1/16 copy of the load current into a long, weakly inverted diode (1 µm/4 µm). Its VGS fell more slowly with temperature than VGS of M7C plus the VDSAT of M7, so the spare voltage moved from M7C to M7 as the die heated.
+
+Fix. MXP copies an eighth of the load current into a short diode near strong inversion (0.6 µm/0.8 µm), whose temperature slope matches. M7 and M7C both keep at least 58 mV at 0.45 V at every corner and crossing on the schematic.
+
+Open-loop gain below 60 dB at the top of the output range
+---------------------------------------------------------
+
+With VOUT held at 0.85 V, the open-loop gain was 58.6 dB at slow_hot, 58.7 dB at tt, 85 °C, 1.14 V and 59.0 dB at ff, 85 °C, 1.14 V, against 64.3 dB at VCM. The specification's row is measured at VCM, where it was met.
+
+Cause. With M7 cascoded the second stage's gain is set by the output conductance of M6, and at 0.85 V and 1.14 V M6 has only 0.29 V across it, about 0.1 V over its VDSAT at W/L 300.
+
+Attempts, openloop and loop benches on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - gain at 0.85 V, slow_hot
+     - phase margin, fast_cold
+     - result
+   * - M6 360 µm/1.2 µm
+     - 60.7 dB
+     - 54.9°
+     - phase margin missed
+   * - M6 480 µm/0.8 µm, mirror 80 µm/0.8 µm
+     - 62.3 dB
+     - 61.8°
+     - both met, the gain still 0.7 dB short of 63 dB. Not taken further, because the next step costs phase margin
+   * - M6 600 µm/1 µm, mirror 100 µm/1 µm
+     - 63.6 dB
+     - 52.6°
+     - phase margin missed, 56.3° even with RIN 3 kΩ. With RZ 12 squares and CC 1.8 pF it reached 64.1°, but settling at slow_hot grew to 74 ns
+   * - M6 360 µm/0.8 µm, mirror 70 µm/0.8 µm
+     - 60.9 dB
+     - 63.6°
+     - kept: the gain holds 60 dB at both ends at every corner and crossing, with no loss in settling or noise
+
+Fix. M6 is W/L 450 and the mirror W/L 87, both at 0.8 µm and at one current density. The gain at the top of the range is printed by openloop (a0_high_db) at every corner and crossing. It is above the specification's 60 dB but short of the 63 dB that a 5% margin would give, see the design review.
