@@ -2,12 +2,12 @@
 array set size {
     M1        {nmos 108  1.2  18}
     M2        {nmos 108  1.2  18}
-    M3        {pmos 40   0.8  8}
-    M4        {pmos 40   0.8  8}
-    MXP       {pmos 2.5  0.8  1}
-    MXN       {nmos 1    4    1}
+    M3        {pmos 70   0.8  14}
+    M4        {pmos 70   0.8  14}
+    MXP       {pmos 8.75 0.8  2}
+    MXN       {nmos 0.6  0.8  1}
     M5        {nmos 90   2    18}
-    M6        {pmos 240  0.8  48}
+    M6        {pmos 360  0.8  72}
     M7C       {nmos 500  1    100}
     M7        {nmos 250  2    50}
     MPN       {nmos 1    0.13 1}
@@ -205,12 +205,15 @@ lassign [fingers M5] - w_tail l_tail nf_tail
 lassign [fingers M6] - w_out l_out nf_out
 lassign [fingers M7C] - w_casc l_casc nf_casc
 lassign [fingers M7] - w_sink l_sink nf_sink
-lassign [fingers MXP] - w_mxp l_mxp
-lassign [fingers MXN] - w_mxn l_mxn
+lassign [fingers MXP] - w_mxp l_mxp nf_mxp
+lassign [fingers MXN] - w_mxn l_mxn nf_mxn
+if {$nf_mxn != 1} {
+    error "MXN is drawn as one finger in the gap between the columns"
+}
 
 set half1 [expr {max($w_tail, $w_sink) / 2.0 + 0.37}]
-set half3 [expr {max($w_pair, $w_casc) / 2.0 + 0.37}]
-set half5 [expr {$w_out / 2.0 + 0.37}]
+set half3 [expr {max($w_pair, $w_casc, $w_mxn) / 2.0 + 0.37}]
+set half5 [expr {max($w_load, $w_mxp, $w_out) / 2.0 + 0.37}]
 set y1 0
 set y2 [expr {$y1 + 2 * $half1 + $gap}]
 set y3 [expr {$y2 + $half1 + $gap + $half3}]
@@ -228,19 +231,23 @@ set n_casc [expr {$nf_casc / 2}]
 set n_load [expr {2 * $nf_load}]
 set dummy_pair [width 1 $l_pair]
 set dummy_load [width 1 $l_load]
+set offset_pair [expr {([width $nf_pair $l_pair] + $dummy_pair) / 2.0 + 0.4}]
+set offset_load [expr {([width $n_load $l_load] + $dummy_load) / 2.0 + 0.4}]
+set half_left [expr {max($offset_pair + $dummy_pair / 2.0, $offset_load + $dummy_load / 2.0)}]
+set half_right [expr {max([width $n_sink $l_sink], [width $n_casc $l_casc], [width $nf_out $l_out]) / 2.0}]
 set left 0.0
-set x_left [expr {$left + [width $nf_pair $l_pair] / 2.0 + $dummy_pair + 0.4}]
-set x_left_end [expr {2 * $x_left - $left}]
+set x_left [expr {$left + $half_left}]
+set x_mxp [expr {$x_left + $offset_load + $dummy_load / 2.0 + 1.4 + [width $nf_mxp $l_mxp] / 2.0}]
+set x_left_end [expr {max($x_left + $half_left, $x_mxp + [width $nf_mxp $l_mxp] / 2.0)}]
 set x_gap [expr {$x_left_end + 4.0}]
-set x_right [expr {$x_left_end + 8.5 + [width $n_casc $l_casc] / 2.0}]
-set x_right_end [expr {$x_right + [width $n_casc $l_casc] / 2.0}]
+set x_right [expr {$x_left_end + 8.5 + $half_right}]
+set x_right_end [expr {$x_right + $half_right}]
 
 # pair in common centroid, ABBA over BAAB, with dummies at the ends
-set offset [expr {([width $nf_pair $l_pair] + $dummy_pair) / 2.0 + 0.4}]
 foreach row {a b} y [list $y3 $y4] pattern {ABBA BAAB} {
     mos pair_$row nmos $w_pair $l_pair $nf_pair $x_left $y
     foreach side {-1 1} {
-        set x [expr {$x_left + $side * $offset}]
+        set x [expr {$x_left + $side * $offset_pair}]
         mos dummy_$row$side nmos $w_pair $l_pair 1 $x $y
         rect m1 [expr {$x - $dummy_pair / 2.0}] [expr {$y - $w_pair / 2.0 - 0.37}] [expr {$x + $dummy_pair / 2.0}] [expr {$y + $w_pair / 2.0 + 0.37}]
         rect m1 [expr {$x - $dummy_pair / 2.0}] [lindex $rails 3] [expr {$x + $dummy_pair / 2.0}] $y
@@ -286,21 +293,22 @@ foreach row {a b} y [list $y3 $y4] {
     bus casc_$row [range 1 $n_casc 2] -1.9 -0.4 [column casc_$row 0] [column casc_$row $n_casc]
     gatebar casc_$row top [range 0 [expr {$n_casc - 1}]] [expr {$x_gap + 2.5}] [column casc_$row $n_casc]
 }
-mos MXN nmos $w_mxn $l_mxn 1 $x_gap $y4
+# the diode is closed on metal1, since the kit's metal2 on a narrow column is below the minimum area
+mos MXN nmos $w_mxn $l_mxn 1 $x_gap $y4 viasrc 0 viadrn 0
 set x [column MXN 0]
-via 2 $x [expr {$y4 + 0.2}]
-via 2 [gate MXN 0] [pad MXN top]
-rect m3 [expr {$x - 0.145}] [expr {$y4 + 0.1}] [expr {$x + 0.145}] [expr {[pad MXN top] + 0.145}]
-rect m3 [expr {$x - 0.145}] [expr {[pad MXN top] - 0.145}] [expr {$x_gap + 3.0}] [expr {[pad MXN top] + 0.145}]
+set y [pad MXN top]
+rect m1 [expr {$x - 0.13}] $y4 [expr {$x + 0.13}] [expr {$y + 0.13}]
+rect m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [gate MXN 0] [expr {$y + 0.13}]
+via 2 [gate MXN 0] $y
+rect m3 [expr {[gate MXN 0] - 0.145}] [expr {$y - 0.145}] [expr {$x_gap + 3.0}] [expr {$y + 0.145}]
 set x [column MXN 1]
 rect m1 [expr {$x - 0.13}] [expr {$y4 - 0.15}] [expr {$x_gap + 3.05}] [expr {$y4 + 0.15}]
 rect m1 [expr {$x_gap + 2.75}] [lindex $rails 3] [expr {$x_gap + 3.05}] [expr {$y4 + 0.15}]
 
 # load interdigitated ABBA between dummies, MXP beside it, M6 on the right
 mos load pmos $w_load $l_load $n_load $x_left $y5
-set offset [expr {([width $n_load $l_load] + $dummy_load) / 2.0 + 0.4}]
 foreach side {-1 1} {
-    set x [expr {$x_left + $side * $offset}]
+    set x [expr {$x_left + $side * $offset_load}]
     mos load_dummy$side pmos $w_load $l_load 1 $x $y5
     rect m1 [expr {$x - $dummy_load / 2.0}] [expr {$y5 - $w_load / 2.0 - 0.37}] [expr {$x + $dummy_load / 2.0}] $vdd_rail
 }
@@ -309,19 +317,27 @@ set o1 {}
 for {set k 0} {$k <= $n_load} {incr k 2} {
     lappend [expr {[string index ABBA [expr {($k == $n_load ? $k - 1 : $k) % 4}]] eq "A" ? "d1" : "o1"}] $k
 }
-set x_mxp [expr {$x_left + $offset + $dummy_load / 2.0 + 1.4 + [width 1 $l_mxp] / 2.0}]
-mos MXP pmos $w_mxp $l_mxp 1 $x_mxp $y5 topc 0
+mos MXP pmos $w_mxp $l_mxp $nf_mxp $x_mxp $y5 topc 0
 set x1 [column load 0]
 set x2 [column load $n_load]
 bus load $o1 1.2 [expr {$w_load / 2.0 + 0.365}] $x1 $x2
 bus load [range 1 $n_load 2] -0.5 0.5 [expr {$left - 4.5}] $x2
-bus load $d1 -2.6 -1.2 $x1 [expr {$x_mxp + 0.5}]
 gatebar load bottom [range 0 [expr {$n_load - 1}]] $x1 $x2
-via 2 [gate MXP 0] [pad MXP bottom]
-via 2 [column MXP 0] [expr {$y5 + 0.5}]
-rect m3 [expr {[column MXP 0] - 0.2}] [expr {$y5 + 0.355}] [expr {$x_gap + 3.5}] [expr {$y5 + 0.645}]
-set x [column MXP 1]
-rect m1 [expr {$x - 0.13}] $y5 [expr {$x + 0.13}] $vdd_rail
+
+# MXP with its gates on the D1 bus, even columns on VDD and odd columns on the VBC line
+set x_first [expr {[gate MXP 0] - 0.2}]
+set x_last [expr {[gate MXP [expr {$nf_mxp - 1}]] + 0.2}]
+bus load $d1 -2.6 -1.2 $x1 $x_last
+gatebar MXP bottom [range 0 [expr {$nf_mxp - 1}]] $x_first $x_last
+rect m3 [expr {$x_last - 0.345}] [pad MXP bottom] $x_last [expr {$y5 - 1.9}]
+foreach k [range 0 $nf_mxp 2] {
+    set x [column MXP $k]
+    rect m1 [expr {$x - 0.13}] $y5 [expr {$x + 0.13}] $vdd_rail
+}
+foreach k [range 1 $nf_mxp 2] {
+    via 2 [column MXP $k] [expr {$y5 + 0.5}]
+}
+rect m3 [expr {[column MXP 1] - 0.2}] [expr {$y5 + 0.355}] [expr {$x_gap + 3.5}] [expr {$y5 + 0.645}]
 
 # the VDD bus lies between the O1 gate line and the VOUT bus, to keep O1 off VOUT
 mos out pmos $w_out $l_out $nf_out $x_right $y5
@@ -488,8 +504,10 @@ set y_join [expr {$y_source + 0.8}]
 set row_pitch 1.8
 set rows [expr {[llength $dac_map] + 2}]
 set y_row0 [expr {$y_join + 0.6 * ([llength $groups] - 1) + 1.9}]
+# the group tracks are laid out against the steering risers, so the dac moves with the logic row
+set dac_left [expr {$x_logic - 1.55}]
 for {set j 0} {$j < 4} {incr j} {
-    set cell_x($j) [expr {$left + $cell_width / 2.0 + $j * ($cell_width + 0.6)}]
+    set cell_x($j) [expr {$dac_left + $cell_width / 2.0 + $j * ($cell_width + 0.6)}]
 }
 set dac_right [expr {$cell_x(3) + $cell_width / 2.0}]
 
