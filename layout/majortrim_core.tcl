@@ -586,7 +586,8 @@ set pin(VBD) [list m4 [expr {($cell_x(1) + $cell_x(2)) / 2.0 - 1.0}] $y_vbd]
 
 lassign [sizes RZ] - w_rz l_rz
 lassign [sizes CC] - w_cc l_cc
-set x_rz [expr {$dac_right + 4.0}]
+# RZ also clears the VOUT riser of the preset gate, to keep that line off the resistor
+set x_rz [expr {max($dac_right + 4.0, $x_vout2 + 8.0)}]
 set y_rz [expr {$vdd_rail + 1.6 + $l_rz / 2.0 + 0.6}]
 # bar 0, since the kit's bar contacts break CntB.h1
 place RZ rppd $x_rz $y_rz w $w_rz l $l_rz bar 0 guard 0
