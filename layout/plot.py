@@ -22,7 +22,8 @@ while not layers.at_end():
     node.visible = key in COLOURS
     if node.visible:
         node.fill_color = node.frame_color = COLOURS[key]
-        node.dither_pattern = 0 if key == (31, 0) else 5
+        # the well as an outline only, so the pmos devices inside it stay visible
+        node.dither_pattern = 1 if key == (31, 0) else 5
     view.set_layer_properties(layers, node)
     layers.next()
 
