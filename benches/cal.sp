@@ -36,6 +36,8 @@ xload vout vdd 0 sar_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits, so the short steps at breakpoints still print as increasing times
+set numdgt=15
 save v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal) v(det)
 
 * trim step referred to vin

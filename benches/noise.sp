@@ -16,6 +16,8 @@ xload vout vdd 0 sar_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits, so the short steps at breakpoints still print as increasing times
+set numdgt=15
 noise v(vout) vsig dec 20 1k 1g 1
 setplot noise2
 let ngspice_rms_mv = 1e3*onoise_total

@@ -18,6 +18,8 @@ xload vout vdd 0 sar_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits, so the short steps at breakpoints still print as increasing times
+set numdgt=15
 save v(vout)
 tran 0.1n 2u 0 0.1n
 wrdata settle.dat v(vout)

@@ -29,6 +29,8 @@ xload vout vdd 0 sar_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 15 digits, so the short steps at breakpoints still print as increasing times
+set numdgt=15
 save v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
 tran 1n 21.55u 0 1n
 meas tran vin_step_v avg v(vin) from=20.95u to=21.05u
