@@ -7,7 +7,7 @@ SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 # debian packages behind the targets, as command:package
 PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
-.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png
+.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables
 
 all: cosim
 
@@ -69,6 +69,11 @@ crossings mismatch: setup all
 	signoff run build/sweeps/$@.toml --only spec -j $(SWEEP_JOBS) --out build/signoff/$@ 2>&1 | tee build/sweeps/$@.log
 	$(GNUPLOT_ENV) tclsh scripts/sweep.tcl $@ --config build/sweeps/$@.toml --run build/signoff/$@ \
 	  --command "$(SWEEP_COMMAND)"
+
+# the datasheet's tables from the last sign-off run of signoff/majortrim.toml
+tables:
+	tclsh scripts/signoff_tables.tcl --run build/signoff/majortrim --out doc/signoff.rst.inc \
+	  --date "$$(date -u -r build/signoff/majortrim/report.json '+%Y-%m-%d %H:%M')"
 
 clean:
 	rm -rf build

@@ -133,3 +133,30 @@ Attempts, openloop and loop benches on the schematic:
      - kept: the gain holds 60 dB at both ends at every corner and crossing, with no loss in settling or noise
 
 Fix. M6 is W/L 450 and the mirror W/L 87, both at 0.8 µm and at one current density. The gain at the top of the range is printed by openloop (a0_high_db) at every corner and crossing. It is above the specification's 60 dB but short of the 63 dB that a 5% margin would give, see the design review.
+
+Benches that named the schematic's devices
+------------------------------------------
+
+Once the models configuration named the core's layout, openloop and noise stopped with "no such device or model name n.xcore.xm6.nsg13_lv_pmos", and the dc_gain and noise rows had no value.
+
+Cause. The extracted core has one device a finger (X0 to X458, in Magic's order), so the probes of the stack margins and the per-device noise shares found nothing.
+
+Fix. openloop reads VDS − VDSAT on copies of the stack devices at their schematic sizes, driven by sources that copy the core's node voltages, and tests/test_replicas.tcl holds the copies to the schematic's sizes. noise names only the blocks that stay schematic and gives the core as the remainder.
+
+Calibration record with a repeated time
+---------------------------------------
+
+One cal run (tt, sample 1) on the extracted core failed in meas/offset.tcl with "time 1.6001e-5 does not increase".
+
+Cause. ngspice took steps of a few attoseconds at a breakpoint of the co-simulated FSM, and with 10 digits wrdata printed three equal times.
+
+Fix. The decks that write records set numdgt to 15. The measurement still rejects a time that does not increase.
+
+Layout broken by a wider MXP
+----------------------------
+
+Widening MXP from 2.5 µm to 7.5 µm in the size table gave DRC errors and an LVS mismatch, because the device grew taller than its row and its gate lost D1.
+
+Cause. The row heights of the layout script followed the pair, the mirror and M6, but not MXP and MXN.
+
+Fix. The rows now take the tallest device placed in them, MXP is drawn with the finger count of the table, and the size table is again the only place that holds sizes.

@@ -1,0 +1,146 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
+
+# figures that a sign-off run's benches printed, by bench, corner and sample
+
+set corners {tt slow_cold slow_hot fast_cold}
+
+proc figures {folder} {
+    set found [dict create]
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {![file isfile $path]} {
+            continue
+        }
+        set channel [open $path r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+                dict set found $name $value
+            }
+        }
+        close $channel
+    }
+    return $found
+}
+
+proc runs {run bench corner} {
+    set base [file join $run spec $bench]
+    set folders [glob -nocomplain -types d -directory $base ${corner} ${corner}_sample_*]
+    if {$folders eq ""} {
+        record::fail "no run of $bench at $corner under $base"
+    }
+    return [lmap folder [lsort -dictionary $folders] {figures $folder}]
+}
+
+proc value {run bench corner name} {
+    set values {}
+    foreach found [runs $run $bench $corner] {
+        if {![dict exists $found $name]} {
+            record::fail "$bench at $corner printed no $name"
+        }
+        lappend values [dict get $found $name]
+    }
+    return $values
+}
+
+# one cell: the value, or the worst of the samples, or their range
+proc cell {values how digits} {
+    set format %.${digits}f
+    switch $how {
+        max {return [format $format [tcl::mathfunc::max {*}$values]]}
+        min {return [format $format [tcl::mathfunc::min {*}$values]]}
+        range {
+            set low [tcl::mathfunc::min {*}$values]
+            set high [tcl::mathfunc::max {*}$values]
+            if {[format $format $low] eq [format $format $high]} {
+                return [format $format $low]
+            }
+            return "[format $format $low] to [format $format $high]"
+        }
+    }
+    record::fail "unknown summary $how"
+}
+
+proc table {run title rows} {
+    global corners
+    set lines [list ".. list-table:: $title" "   :header-rows: 1" "" "   * - figure" "     - limit"]
+    foreach corner $corners {
+        lappend lines "     - $corner"
+    }
+    foreach {label limit bench name how digits} $rows {
+        lappend lines "   * - $label" "     - $limit"
+        foreach corner $corners {
+            lappend lines "     - [cell [value $run $bench $corner $name] $how $digits]"
+        }
+    }
+    return [join $lines \n]
+}
+
+record::run signoff_tables {
+    set options [record::options $argv {} {run out date}]
+    set run [dict get $options run]
+    if {![file isfile [file join $run report.json]]} {
+        record::fail "no report.json in $run: the sign-off run did not finish"
+    }
+
+    set amplifier {
+        "0.1% settling, 0.45 V to 0.85 V (ns)"  "at most 100"          settle   settle_ns          max   1
+        "0.1% settling, 0.85 V to 0.45 V (ns)"  ""                     settle   settle_fall_ns     max   1
+        "overshoot, rising step (%)"            ""                     settle   overshoot_pct      max   2
+        "overshoot, falling step (%)"           ""                     settle   overshoot_fall_pct max   2
+        "phase margin at β = 1/3 (°)"           "at least 55"          loop     pm_deg             min   1
+        "gain margin (dB)"                      ""                     loop     gm_db              min   1
+        "loop crossover (MHz)"                  ""                     loop     fc_mhz             max   1
+        "open-loop DC gain at VOUT = VCM (dB)"  "at least 60"          openloop a0_db              min   1
+        "open-loop DC gain at VOUT = 0.45 V (dB)" "at least 60 (own)"  openloop a0_low_db          min   1
+        "open-loop DC gain at VOUT = 0.85 V (dB)" "at least 60 (own)"  openloop a0_high_db         min   1
+        "first stage gain (dB)"                 ""                     openloop stage1_db          min   1
+        "second stage gain (dB)"                ""                     openloop stage2_db          min   1
+        "GB (MHz)"                              ""                     openloop gb_mhz             min   1
+        "second pole (MHz)"                     ""                     openloop p2_mhz             min   0
+        "output noise, 1 kHz to 1 GHz (mV rms)" "at most 0.4"          noise    out_rms_mv         max   3
+        "PSRR at 1 MHz (dB)"                    "at least 40, stretch" psrr     psrr_1mhz_db       min   1
+        "PSRR at 1 kHz (dB)"                    ""                     psrr     psrr_1khz_db       min   1
+        "supply current, calibration idle (mA)" "at most 0.6 (tt)"     whole    idd_ma             max   3
+        "whole circuit, 0.1% settling (ns)"     "at most 100"          whole    settle_ns          max   1
+    }
+    set headroom {}
+    foreach {device where} {m5 "" m1 "" m2 "" m3 "" m4 "" m6 "" m7c "" m7 ""
+                            m6_low ", VOUT = 0.45 V" m7c_low ", VOUT = 0.45 V" m7_low ", VOUT = 0.45 V"
+                            m6_high ", VOUT = 0.85 V" m7c_high ", VOUT = 0.85 V" m7_high ", VOUT = 0.85 V"} {
+        set name [string toupper [lindex [split $device _] 0]]
+        lappend headroom "$name$where" "at least 50 (own)" openloop vds_margin_${device}_mv min 0
+    }
+    set noise {
+        "RIN and RF"              share_resistors_pct
+        "calibration switches"    share_calsw_pct
+        "bias"                    share_bias_pct
+        "sampling switch"         share_load_pct
+        "core and the rest"       share_core_pct
+    }
+    set shares {}
+    foreach {label name} $noise {
+        lappend shares $label "" noise $name max 1
+    }
+    set calibration {
+        "done time after EN, worst (µs)"                "at most 20"   cal done_us          max   3
+        "offset at VIN after calibration, worst (mV)"   "at most 1.5"  cal offset_mv        max   3
+        "signed offset at VIN after calibration (mV)"   ""             cal offset_signed_mv range 3
+        "offset after calibration in steps (LSB)"       ""             cal offset_lsb       range 2
+        "trim step at VIN, code 32 to 33 (mV)"          ""             cal dac_step_mv      range 3
+        "offset at VIN before trim, largest (mV)"       "printed only" cal offset_before_mv max   3
+        "final code"                                    ""             cal code             range 0
+        "VOUT recovery after DONE, worst (ns)"          ""             cal recovery_ns      max   1
+    }
+
+    set text ".. Generated by scripts/signoff_tables.tcl from the sign-off run of [dict get $options date] in $run. Do not edit.\n\n"
+    append text [table $run Amplifier $amplifier] \n\n
+    append text [table $run "VDS − VDSAT with the loop closed (mV)" $headroom] \n\n
+    append text [table $run "Shares of the output noise power (%)" $shares] \n\n
+    append text [table $run "Calibration, 8 fixed-seed samples a corner" $calibration] \n
+
+    set channel [open [dict get $options out] w]
+    puts -nonewline $channel $text
+    close $channel
+    record::emit tables [dict get $options out] %s
+}
