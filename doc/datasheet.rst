@@ -3,7 +3,9 @@ majortrim datasheet
 
 majortrim is an inverting gain-of-two driver for a 10-bit sampling SAR on IHP SG13G2 (sg13_lv devices). It drives the SAR's sampling switch and 2 pF array from 0.45 V to 0.85 V around a 0.65 V common mode, and trims its own input offset after every reset with a 6-bit current DAC on the first-stage load.
 
-Every figure in this datasheet comes from the schematic netlists with the PDK's estimated wire loads. No layout exists yet, so no figure is extracted. The figures are from the sign-off run ``signoff run signoff/majortrim.toml`` of 2026-12-25, except where a line names another run.
+The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µm) at 45 µA a side drives a PMOS mirror (M3, M4). The second stage is a PMOS common source (M6) with a cascoded NMOS sink (M7, M7C), whose cascode gate VBC comes from a diode fed by a copy of the load current. RZ (rppd, about 2.3 kΩ) and CC (cap_cmim, 1.5 pF) compensate the loop between the first-stage output O1 and VOUT. RIN and RF are rppd units of 4 kΩ, one for RIN and two in series for RF.
+
+The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The figures come from the sign-off run of 2026-12-25 09:04 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
 
 Pins
 ----
@@ -27,7 +29,7 @@ majortrim_top:
      - 0.65 V common mode, drives GP and the calibration shunt only
    * - VIN
      - input
-     - 0.55 V to 0.75 V for the 0.85 V to 0.45 V output range, through RIN = 5 kΩ
+     - 0.55 V to 0.75 V for the 0.85 V to 0.45 V output range, through RIN = 4 kΩ
    * - VOUT
      - output
      - 0.45 V to 0.85 V into the sampling switch and 2 pF
@@ -73,9 +75,11 @@ Trim procedure
 
 After power-up, RST_N is pulsed low with the clock running, and then EN is raised. EN passes a two-flop synchroniser, so CAL rises on the third clock edge after EN with trial code 100000. CAL opens the series input switch, ties GN to VCM, connects the detector and turns on a half-step DAC unit, so the op amp compares its own offset with the loop open and the search rounds to the nearest code. During the first half of each decision period PRESET shorts the first-stage output to VOUT, which clears the Miller capacitor's memory of the previous trial. Edges 4 to 8 decide bits 5 to 1. The 9th edge decides bit 0, loads the held code, lowers CAL and raises DONE, 17.97 µs after EN at the worst EN phase. The code is held until the next search.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.3 ns (slow_hot).
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (slow_hot, sign-off run) and 28.9 ns at the crossings (``make crossings``), both with the extracted core.
 
-A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down. One code step moves the offset at VIN by about 0.86 mV (tt and fast_cold, nominal devices), so the range is about ±27 mV at VIN.
+A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.40 mV to 0.61 mV at VIN over the corners and crossings over the corners and crossings, smallest at slow_cold, so the range is at least ±12 mV at VIN. The detector's decision is biased, so the search tends to end one code past the nearest one, and the residual after calibration is negative in most samples (by about 0.6 of a step on average). This term is part of the offset budget and is not removed.
+
+The search is calibrated again after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row.
 
 Corners
 -------
@@ -109,193 +113,98 @@ Corners
      - 0 °C
      - best case
 
-The crossings that the ranges also allow (fast devices hot at 1.14 V, passives against transistors) have not been run yet.
+The crossings that the ranges also allow are listed with their results under Crossings.
 
-Amplifier
----------
+Electrical characteristics
+--------------------------
 
-Schematic, nominal devices, closed loop at gain −2 into the sampling switch and 2 pF unless stated.
+Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unless stated. The settle bench holds the trim at code 32. The whole bench calibrates first and then steps, and gives the supply current over the offset window. The calibration table is the worst (or the range) of 8 fixed-seed mismatch samples at each corner on the cal bench.
 
-.. list-table::
-   :header-rows: 1
+.. include:: signoff.rst.inc
 
-   * - figure (schematic)
-     - limit
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - 0.1% settling, 0.45 V to 0.85 V (ns)
-     - at most 100
-     - 57.8
-     - 61.4
-     - 78.1
-     - 50.1
-   * - 0.1% settling, 0.85 V to 0.45 V (ns)
-     - 
-     - 61.3
-     - 64.1
-     - 82.1
-     - 53.9
-   * - overshoot, rising step (%)
-     - 
-     - 0.18
-     - 0.20
-     - 0.20
-     - 0.18
-   * - phase margin at β = 1/3 (°)
-     - at least 55
-     - 75.5
-     - 81.4
-     - 79.0
-     - 71.2
-   * - gain margin (dB)
-     - 
-     - 25.0
-     - 22.2
-     - 25.1
-     - 24.5
-   * - loop crossover (MHz)
-     - 
-     - 29.8
-     - 28.2
-     - 22.6
-     - 36.7
-   * - open-loop DC gain, capacitive load (dB)
-     - at least 60
-     - 68.0
-     - 68.6
-     - 65.1
-     - 68.8
-   * - first and second stage gain (dB)
-     - 
-     - 40.2, 27.8
-     - 41.3, 27.3
-     - 37.8, 27.3
-     - 40.6, 28.2
-   * - GB (MHz)
-     - 
-     - 81.9
-     - 94.2
-     - 65.8
-     - 96.1
-   * - second pole (MHz)
-     - 
-     - 408
-     - 439
-     - 388
-     - 344
-   * - output noise, 1 kHz to 1 GHz (mV rms)
-     - at most 0.4
-     - 0.348
-     - 0.393
-     - 0.393
-     - 0.320
-   * - PSRR at 1 MHz (dB)
-     - stretch, at least 40
-     - 31.3
-     - 30.8
-     - 27.7
-     - 33.1
-   * - PSRR at 1 kHz (dB)
-     - 
-     - 64.3
-     - 65.2
-     - 34.1
-     - 67.0
-   * - supply current, calibration idle (mA)
-     - at most 0.6 (tt)
-     - 0.367
-     - 0.358
-     - 0.360
-     - 0.375
-
-The settling rows of the settle bench hold the trim at 100000. The supply current and the whole-circuit settling come from the whole bench, which calibrates first (schematic): 57.9 ns at tt, 61.4 ns at slow_cold, 77.3 ns at slow_hot and 50.6 ns at fast_cold.
-
-The noise figures are schematic .noise estimates of a circuit that is clocked only during calibration. At slow_hot the output noise power divides as the input pair 15%, the mirror 19%, M6 14%, M7 9%, RZ 6%, RIN and RF 16%, the calibration switches 11%, the DAC 3% and the sampling switch 4%, with M5 and the rest below 2%. The 1 kHz PSRR drops to 34 dB at slow_hot against 64 dB to 67 dB at the other corners; the cause has not been looked into.
-
-Calibration
------------
-
-Schematic, eight fixed-seed mismatch samples at each corner on the cal bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure (schematic)
-     - limit
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - done time after EN, worst (µs)
-     - at most 20
-     - 17.969
-     - 17.970
-     - 17.970
-     - 17.969
-   * - offset at VIN after calibration, worst (mV)
-     - at most 1.5
-     - 0.442
-     - 0.283
-     - 0.564
-     - 0.533
-   * - offset at VIN before trim, largest (mV)
-     - printed only
-     - 4.27
-     - 4.13
-     - 4.95
-     - 4.15
-   * - final codes
-     - 
-     - 011100 to 100101
-     - 011011 to 100110
-     - 011101 to 100110
-     - 011100 to 100101
-   * - VOUT recovery after DONE, worst (ns)
-     - 
-     - 17.3
-     - 22.1
-     - 24.3
-     - 13.3
-
-Every sample starts from code_before = 100000. With nominal devices (whole bench) the offset at VIN after calibration is 0.539 mV at tt, 0.184 mV at slow_cold, 0.140 mV at slow_hot and 0.597 mV at fast_cold.
+The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 10% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 40.6 ns.
 
 .. figure:: whole_tt.png
 
    VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``).
 
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 08:41 to 08:52 (``make crossings SWEEP_JOBS=8``, 11.5 minutes on 8 cores, schematic blocks with the extracted core) met every binding row and every headroom row at every crossing. The closest were the phase margin (61.2° at ff_0c_1v14_bcs), the noise (0.336 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs) and the headroom of M7 at VOUT = 0.45 V (53.0 mV at ff_0c_1v14_bcs). The PSRR stretch row missed at every crossing, as at the four corners.
+
+.. include:: crossings.rst.inc
+
+Calibration over mismatch
+-------------------------
+
+The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 finished at 08:05 (``make mismatch``, schematic blocks with the extracted core) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.691 mV at slow_hot, against up to 2.92 mV before trim, and the codes ran from 30 to 39. Every residual was negative (offset_lsb −1.30 to −0.03 of a step), which is the decision bias of the trim procedure.
+
+.. include:: mismatch.rst.inc
+
+.. figure:: mismatch_hist.png
+
+   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch``.
+
+Layout
+------
+
+.. figure:: majortrim_core_layout.png
+
+   The core as ``make layout`` draws it from layout/majortrim_core.tcl (plot by ``make layout-png``).
+
+The core measures 144.9 µm by 87.7 µm (12,704 µm²). The input pair sits in a two-dimensional common centroid (ABBA over BAAB) with dummies at the row ends, and M5 below it shares the VBN gate line with M7. The mirror is interdigitated between dummies with MXP beside it, and M6 runs along the same NWell row. M7C sits above M7 with its bias diode MXN in the gap between the columns. The 64 active DAC units (63 plus the half-step unit) form one array in a ring of dummies, with each binary group point-symmetric about the centre. RZ and CC lie to the right of the DAC, between the O1 gate line and the VOUT trunk.
+
+signoff/core.toml judges the drawn core: the kit's KLayout DRC finds no error, LVS matches 60 devices and 15 ports, and the extracted core alone has 65.9 dB of open-loop gain at slow_hot with a kit bias diode in the bench. The project's own script (layout/rules.tcl, run by ``make layout-rules``) measures two of the kit's rules on the same layout (run of 2026-12-25 on the built core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - measured
+     - limit
+   * - largest distance from an N+ area outside an NWell to a substrate tie (LU.b)
+     - 7.02 µm
+     - at most 20 µm
+   * - smallest space beside a wide line, Metal1
+     - 0.400 µm
+     - at least 0.22 µm
+   * - smallest space beside a wide line, Metal3
+     - 0.275 µm
+     - at least 0.24 µm
+   * - smallest space beside a wide line, Metal4
+     - 0.500 µm
+     - at least 0.24 µm
+
+Metal2 and Metal5 have no space beside a wide line over a run above 1 µm, and TopMetal2 has no line wider than 5 µm. The kit's LU.b check flags only N+ shapes that lie wholly beyond 20 µm of every tie, so the script's figure is the stricter of the two.
+
 Runs made and not made
 ----------------------
+
+Each bench's CPU time at tt with nominal devices and the extracted core, measured on 2026-12-25 by ``signoff sim signoff/majortrim.toml BENCH --corner tt --samples 0`` under ``time`` (user plus system, one ngspice thread):
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs in sign-off
-     - CPU time of one run at tt
+     - CPU time
    * - openloop
-     - 4 corners
-     - 3.1 s
+     - 13.7 s
    * - loop
-     - 4 corners
-     - 5.5 s
+     - 9.7 s
    * - settle
-     - 4 corners
-     - 21.9 s
+     - 107.8 s
    * - noise
-     - 4 corners
-     - 2.8 s
+     - 4.9 s
    * - psrr
-     - 4 corners
-     - 2.8 s
+     - 4.8 s
    * - cal
-     - 4 corners × 8 samples
-     - 12.7 s (12.4 s at slow_cold)
+     - 60.3 s
    * - whole
-     - 4 corners
-     - 32.1 s
+     - 150.5 s
+   * - core_openloop (signoff/core.toml)
+     - 13.3 s
 
-The CPU times were measured with ``signoff sim`` on one bench at one corner and nominal devices, including signoff's own work.
+``make layout`` takes 3.6 s. The sign-off run of signoff/majortrim.toml at 09:04 took 9 minutes 44 seconds on 8 cores (60.5 CPU-minutes), and that of signoff/core.toml about 40 seconds.
 
-Not made yet: the real-number model and its bench, the FSM bench, the Icarus reset test, the OpenROAD flow of the FSM, the core layout with its DRC, LVS and extraction, every figure on the extracted core, the planted faults, and the crossings listed under Corners. These stand in signoff/pending.
+Not made yet: the real-number model and its bench, the FSM bench, the Icarus reset test and the OpenROAD flow of the FSM, with the two planted faults that belong to them. These stand in signoff/pending. No overload bench exists, no corner with the sf or fs process was run, and noise was estimated only with VOUT at VCM.

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed by reading and hand calculation before any circuit was drawn. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it. "Run" means the test was made in the sign-off run of 2026-12-25 on the schematic netlists. "Not yet run" means the test or the part it needs does not exist yet, and the part stands in signoff/pending.
+The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), and the resized and drawn core was read again the same way (R17 to R22). Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
+
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, and the crossing figures from ``make crossings`` of the same day on the same netlists. "Not yet run" means that the test or the part it needs does not exist yet, and the part stands in signoff/pending.
 
 Findings
 --------
@@ -18,66 +20,130 @@ Findings
    * - R1
      - serious
      - With β = 1/3 and 2.2 pF of load, the wide M6 that the balance condition asks for makes C1 large, so p2 is only 1.4 to 1.8 β·GB and the phase margin falls to 48° at tt and fast_cold. A short M6 cannot also give a 30 dB second stage.
-     - I6 = I7 = 250 µA, M6 at L = 0.5 µm, gain from a cascoded long-L first stage and M7 at L = 2 µm, RZ in rppd from (1 + (C1 + CL)/CC)/gm6, CC's bottom plate on VOUT.
-     - loop bench at every corner (run: 71.2° worst, at fast_cold); openloop prints p2_mhz and both stage gains (run: p2 344 MHz to 439 MHz). Extracted core and the crossings: not yet run.
+     - I6 = I7 = 250 µA, M6 at L = 0.8 µm, RZ in rppd (9 squares), CC's bottom plate on VOUT, and the gain from a cascoded NMOS sink (M7C) instead of the input cascodes of the first cut (see R12).
+     - loop at every corner (run: 60.6° worst, at fast_cold, extracted) and at every crossing (run: 61.2° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 93 MHz to 142 MHz, extracted).
    * - R2
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
-     - cal ends 1 µs after DONE and carries the 32 mismatch runs. whole runs nominal devices only. Faults are aimed at short benches.
-     - one cal run at slow_cold timed before the samples were used (run: 12.4 s CPU); the spec check of the sign-off runs took about 100 s on 8 cores (run). Faults: not yet run, none is built.
+     - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches (loop and LVS so far).
+     - CPU time of every bench at tt with the extracted core (run: cal 60 s, whole 151 s, settle 108 s, the others under 15 s each). The sign-off run took 9 minutes 44 seconds on 8 cores (run). The whole of CI on a fresh clone is timed in the closing note of the issue that drew the core.
    * - R3
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.
-     - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units 0.5 µm by 8 µm on their own gate line VBD.
-     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.564 mV at slow_hot). FSM bench over a swept offset: not yet run.
+     - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units on their own gate line VBD. See R20 for how the half-step unit and the decision bias combine.
+     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.669 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.691 mV at slow_hot). FSM bench over a swept offset: not yet run.
    * - R4
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
      - VIN stays at VCM through calibration and the offset window (DONE + 0.5 µs to DONE + 1 µs), then moves to 0.75 V, waits 1 µs and steps to 0.55 V.
-     - whole prints vin_window_v (run: 0.650 V) and vin_step_v, the mean VIN over the 100 ns before the step (run: 0.749 V at every corner). cal prints offset_mv and gp_gn_mv (run).
+     - whole prints vin_window_v and vin_step_v, the mean VIN over the offset window and over the 100 ns before the step (run, every corner). cal prints offset_mv and gp_gn_mv (run).
    * - R5
      - serious
      - The DAC unit is fixed by IBIAS while gm1 rises at cold, so at fast_cold the trim range shrinks below the ±12 mV that the model sweep asks for.
-     - Range sized at fast_cold for at least ±10 mV at the op amp input, and the model sweeps ±10 mV.
-     - whole at fast_cold printed 0.258 mV at code 100000 and −0.597 mV at code 100001 (run). The search moved towards zero, so the step is 0.86 mV at VIN (0.57 mV at the op amp input) and the range about ±18 mV. The model bench that prints the step and cal_residual_mv: not yet run.
+     - Range sized for at least ±10 mV at VIN at the corner with the smallest step, and the model sweeps ±10 mV.
+     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.40 mV to −0.55 mV at the corners, −0.40 mV to −0.61 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench that prints cal_residual_mv: not yet run.
    * - R6
      - serious
      - EN on a clock edge leaves the synchroniser's choice to buffer delays, so the worst phase is never simulated and a late DONE can hide.
      - Edge table with DONE on the 9th edge, EN 30 ns after the buffered clock edge at 1 µs in cal and whole.
-     - cal prints done_us at every corner and sample (run: 17.969 µs to 17.970 µs, at least 17.9 µs). FSM bench with EN on an edge, 1 ns after and mid-period: not yet run.
+     - cal prints done_us at every corner and sample (run: 17.97 µs, at least 17.9 µs). FSM bench with EN on an edge, 1 ns after and mid-period: not yet run.
    * - R7
      - minor
      - d_cosim hands the first RST_N value to Verilator before its first evaluation, so a reset that starts low may never fire.
      - RST_N starts high and is pulsed low from 10 ns to 0.3 µs with the clock running. IDLE is encoded as zero.
-     - cal prints code_before (run: 100000 in every sample at every corner). Icarus reset test: not yet run.
+     - cal prints code_before (run: 32, that is 100000, in every sample at every corner). Icarus reset test: not yet run.
    * - R8
      - minor
      - At slow_hot the drain noise of M7 with the bias diode and the always-on GP switch bring the output noise near 0.37 mV.
-     - cap_cmim decoupling on VBN behind a 2.6 kΩ rppd, both terms in the noise budget.
-     - noise prints the main contributors at every corner (run: M7 9.3% and the switches 11.2% of the output power at slow_hot, total 0.393 mV).
+     - cap_cmim decoupling on VBN behind an rppd, both terms in the noise budget.
+     - noise prints the share of each group (resistors, switches, bias, load, core) at every corner (run: 0.342 mV worst, at slow_cold, extracted).
    * - R9
      - minor
      - M3 and M4 carry (I5 + IDAC)/2, so a balance condition sized on I5/2 leaves a systematic offset, and one input device at 60 µA while slewing drops the tail node.
-     - The mirror current includes the DAC. The mirror's W/L was later set by noise instead of by the balance condition (see Deviations), and the systematic offset is left to the trim.
-     - openloop prints the tail node and O1 (run: 0.256 V and 0.580 V at slow_cold). whole prints offset_before_mv at tt with nominal devices (run: 0.307 mV). VDS5 over VDsat and VSD6 at VOUT = 0.85 V: not yet printed.
+     - The mirror current includes the DAC. The mirror's W/L is set by noise and headroom (see Deviations), and the systematic offset is left to the trim.
+     - openloop prints the tail node, O1 and the VDS − VDSAT margin of M5 (run at every corner and crossing, see R12). whole prints offset_before_mv at every corner with nominal devices (run).
    * - R10
      - minor
      - The FSM bench checks the sign of DET against the trim only on the model, so a reversed DAC or detector in the core passes it.
      - The model bench measures the DAC step and its sign on the core.
-     - trim_sign and the planted fault that swaps the steering polarity: not yet run, neither is built. cal and whole converge at every corner (run), which a reversed sign would not.
+     - cal prints dac_step_mv with its sign (run: negative at every corner and crossing, as the design intends). trim_sign of the model and the planted fault that swaps the steering polarity: not yet run, neither is built.
    * - S1
      - serious
-     - The specification binds the amplifier rows on the extracted core, but the configuration that holds them judges schematics. Layout capacitance on O1 and GN could take the phase margin below 55° while every row still passes.
-     - None yet, because the core is not drawn. Once it is, the models configuration names the core's layout so that every binding row runs with the extracted core inside majortrim_top at every corner, and the core's analog configuration repeats the binding amplifier rows.
-     - not yet run (pending rows majortrim_core_layout and extracted_rows).
+     - The specification binds the amplifier rows on the extracted core, but the configuration that held them judged schematics. Layout capacitance on O1 and GN could take the phase margin below 55° while every row still passes.
+     - The core is drawn (layout/majortrim_core.tcl). signoff/majortrim.toml names its layout, so every bench runs with the extracted core inside majortrim_top at every corner. signoff/core.toml judges DRC, LVS and extraction and holds the open-loop gain of the core alone.
+     - run: signoff/core.toml ends SIGNOFF PASS (DRC 0 errors, LVS match of 60 devices and 15 ports); every row of signoff/majortrim.toml is judged on the extracted core.
+   * - R11
+     - serious
+     - Noise at slow transistors with best-case passives: 0.396 mV and 0.390 mV on the first cut, a 1% margin against 0.4 mV.
+     - First stage at 90 µA with the pair at 108 µm/1.2 µm, RIN and RF lowered to 4 kΩ and 8 kΩ, CC 1.5 pF. The target is 0.38 mV (5% margin) at every corner and crossing.
+     - noise at the four corners (run: 0.308, 0.342, 0.336 and 0.295 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.336 mV worst, at ss_0c_1v14_bcs, and 0.335 mV at ss_85c_1v14_bcs).
+   * - R12
+     - serious
+     - First-stage stack at 1.14 V and 85 °C: the input cascode M1C in triode, and only 14 mV to 20 mV of margin for M1 and M2.
+     - Analysis showed that the cascoded stack cannot fit at 1.14 V with VCM at 0.65 V (design failures, "Input cascodes in triode at 85 °C"). The input cascodes are gone, the pair runs at L = 1.2 µm, and the gain comes from a cascoded NMOS sink M7C in the second stage, whose gate VBC is a diode fed by a copy of the load current.
+     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 58.7 mV worst, M7C at VOUT = 0.45 V at slow_hot, extracted; 53.0 mV worst, M7 at VOUT = 0.45 V at ff_0c_1v14_bcs, at the crossings). psrr prints psrr_1khz_db (run: 64.5 dB worst, at slow_hot).
+   * - R13
+     - minor
+     - PRESET leaves VOUT at VDD − VSG6 while the detector's threshold moves about half as much with VDD, so the decision is biased and the search does not round.
+     - Carried as a named term of the offset budget (about 0.6 of a DAC step), not removed. The datasheet states it.
+     - cal prints offset_lsb beside offset_mv (run: −1.21 to −0.03 steps over the sign-off samples; −1.30 to −0.03 over the 160 samples of ``make mismatch``, and the offset row holds with 0.691 mV worst).
+   * - R14
+     - minor
+     - EN falling during the last two decisions does not abort the search, because the synchroniser delays it by two edges.
+     - Behaviour kept; the EN-to-abort latency is to be stated in the datasheet and tested.
+     - FSM bench with EN falling at each of the last three decision edges: not yet run.
+   * - R15
+     - serious
+     - ``make sim`` on a fresh clone with an empty HOME failed at its plot, because gnuplot was missing.
+     - ``make setup`` installs the Debian packages that the targets use when one is missing, and both README commands run it first. gnuplot runs with HOME unset when HOME is empty, because gnuplot 6.0 crashes on an empty HOME.
+     - .ci/run runs ``make sim`` and ``make test`` on a fresh clone with an empty HOME (run: see the closing note of the issue that drew the core).
+   * - R16
+     - minor
+     - VCM was an ideal source, so the charge that CAL and the GP switch inject into it was never seen.
+     - Every bench feeds VCM through the SAR reference's 500 Ω output resistance and its 20 pF decoupling capacitor (benches/harness.inc, reason in its comment).
+     - cal and whole at every corner (run).
+   * - R17
+     - minor
+     - The gain row is read at VOUT = VCM only. At the ends of the output range M6 (at 0.85 V) or M7 and M7C (at 0.45 V) come closest to triode and the gain drops, unseen.
+     - openloop also prints the gain at VOUT = 0.45 V and 0.85 V, held by the project's own rows at 60 dB.
+     - run: a0_high_db 60.9 dB worst, at slow_hot, extracted; 60.8 dB worst, at ss_85c_1v14_bcs, at the crossings. The margin over the project's 60 dB is thin (1.5%); the specification's gain row, read at VCM, keeps 9.8%.
+   * - R18
+     - serious
+     - M7C at VOUT = 0.45 V: the cascoded sink needs VDSAT7 + VDSAT7C below 0.45 V at slow_hot, so the low end of the output range can push M7C into triode.
+     - M7C 500 µm/1 µm and M7 at L = 2 µm for small VDSAT, VBC from a diode sized for about 60 mV of margin on each.
+     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 58.7 mV worst, at slow_hot, extracted; 55.1 mV worst for M7C, at ss_85c_1v14_bcs, and 53.0 mV for M7, at ff_0c_1v14_bcs at the crossings).
+   * - R19
+     - minor
+     - The DAC step is smallest at slow_cold, where gm1 is largest for the unit current, so the trim range is narrowest there rather than at fast_cold as R5 assumed.
+     - None needed: the range stays far above the offset that mismatch gives.
+     - dac_step_mv at every corner and crossing (run, see R5); offset_before_mv over the 160 samples of ``make mismatch`` (run: at most 2.92 mV, codes 30 to 39).
+   * - R20
+     - minor
+     - The decision bias of R13 points the same way as the half-step unit's shift, so the two add instead of the half-step unit making the search round: every residual in ``make mismatch`` is negative.
+     - None built. Dropping the half-step unit, or turning its sign, would centre the residual; the offset row holds with more than 50% margin as it is, so the change is left for a later cut.
+     - offset_lsb at every corner and sample (run, see R13).
+   * - R21
+     - minor
+     - While CAL is high VOUT is driven to a rail and the cascode sink's gate VBC, fed by a diode, is pulled with it; after DONE the output must recover before it is sampled.
+     - None built. The datasheet asks for 1 µs after DONE before the first sample.
+     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.5 ns at slow_hot, and 28.9 ns at the crossings, worst). An overload of the closed loop by the input in normal operation: not yet run, no bench exists.
+   * - R22
+     - minor
+     - The balance condition S6/S4 = 2·S7/S5 is not held: the netlist gives S6/S4 = 5.14 against 2·S7/S5 = 5.56, so a systematic offset remains.
+     - None needed: the trim removes it, and the mirror is sized for noise and headroom (see Deviations).
+     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 0.632 mV worst before trim, at fast_cold).
 
 Deviations from the architecture
 --------------------------------
 
-The input pair is cascoded (M1C, M2C), with the cascode gate VCASN set by a 1/16 copy of the load current through a small diode on the tail. The kit's sg13_lv_nmos has an Early voltage near 2 V at L = 0.5 µm, so the plain pair gave a first stage of only 25 dB and the DC gain row could not be met with a short M6. This changes the architecture, and the change has not had an independent review like the one above. Its headroom was checked only on the openloop bench (tail node 0.256 V and O1 0.580 V at slow_cold, 65.1 dB at slow_hot).
+The input pair has no cascodes, because the cascoded stack cannot fit at 1.14 V and 85 °C with VCM at 0.65 V (R12). The DC gain comes instead from the second stage, whose NMOS sink is cascoded (M7C, gate VBC from a diode fed by a copy of the load current). This changes the architecture, and the change has had only the reading in R17 to R22, not an independent review.
 
-The mirror M3, M4 is W/L = 20 rather than the size that the balance condition gives, because at W/L = 40 it was the largest noise source (see Design failures). The systematic offset that this leaves (0.31 mV at VIN at tt with nominal devices) is removed by the trim.
+The first stage runs at 90 µA rather than the planned current, for gm1 against noise, and CC is 1.5 pF with RZ of 9 squares of rppd. RIN and RF are 4 kΩ and 8 kΩ, lowered for noise (R11).
 
-The DAC step is 0.57 mV at the op amp input, against 0.32 mV in the plan, because gm1 is lower after the noise resizing. The offset budget with this step is 1.5 × (0.29 + 0.2 + 0.15 + 0.1 + 0.1) = 1.26 mV at VIN, still inside 1.5 mV.
+The GP calibration switch is four times wider than the first cut's, for the noise of the always-on switch.
 
-The output noise is 0.393 mV at slow_hot against a design target of 0.32 mV, because the plan's budget left out the mirror and the output stage's noise above 100 MHz. The supply current is 0.367 mA at tt against a budget of 0.35 mA. Both meet the specification.
+The decision bias is carried as a term of the offset budget (about 0.6 of a DAC step at VIN) rather than removed (R13, R20).
+
+The mirror M3, M4 is sized for noise and headroom rather than by the balance condition, and the systematic offset that this leaves is removed by the trim (R22).
+
+Kind models judges no DRC or LVS, so the drawn core has its own configuration of kind analog (signoff/core.toml), as the plan states.

@@ -2,10 +2,10 @@
 
 majortrim is a self-calibrating inverting gain-of-two ADC driver for a 10-bit sampling SAR on IHP SG13G2. It is built from sg13_lv devices for a 1.14 V to 1.26 V supply over 0 °C to 85 °C, settles a 0.45 V to 0.85 V output step to 0.1% into the SAR's 2 pF sampling array, and trims its own input offset at every power-up.
 
-The amplifier is a two-stage Miller op amp with a cascoded NMOS input pair, a PMOS mirror load, a PMOS common-source second stage, an rppd nulling resistor and a cap_cmim Miller capacitor. A 6-bit current-steering DAC on the first-stage load cancels the offset. A SystemVerilog successive-approximation FSM finds the code while transmission gates open the loop and an inverter level detector reads the output.
+The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirror load, a PMOS common-source second stage with a cascoded NMOS sink, an rppd nulling resistor and a cap_cmim Miller capacitor. A 6-bit current-steering DAC on the first-stage load cancels the offset. A SystemVerilog successive-approximation FSM finds the code while transmission gates open the loop and an inverter level detector reads the output.
 
 ```
-              RIN 5 kohm         RF 10 kohm
+              RIN 4 kohm          RF 8 kohm
  VIN ---------/\/\/\-----+--------/\/\/\---------------+
                          | X                           |
                    +-----+------+                      |
@@ -24,36 +24,48 @@ The amplifier is a two-stage Miller op amp with a cascoded NMOS input pair, a PM
 
 ## Results
 
-Every figure below is from the schematic netlists with the kit's estimated wire loads, none from a drawn layout, and comes from the sign-off run (`signoff run signoff/majortrim.toml`, as `make test` and CI run it) of 2026-12-25. The worst corner is given, and the done time and offset are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner.
+The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. They come from the sign-off run of 2026-12-25 09:04 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
 
-| row | limit | worst (schematic) | where | status |
+| row | limit | worst (extracted core) | where | status |
 |---|---|---|---|---|
-| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 78.1 ns | slow_hot | met |
-| settling, stretch | at most 60 ns | 78.1 ns | slow_hot | missed (stretch, pending) |
-| phase margin, β = 1/3 | at least 55° | 71.2° | fast_cold | met |
-| open-loop DC gain | at least 60 dB | 65.1 dB | slow_hot | met |
-| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.393 mV | slow_hot | met |
-| PSRR at 1 MHz, stretch | at least 40 dB | 27.7 dB | slow_hot | missed (stretch, pending) |
-| supply current, calibration idle | at most 0.6 mA | 0.367 mA | tt | met |
-| done time after EN | at most 20 µs | 17.97 µs | slow_cold | met |
-| offset after calibration, referred to VIN | at most 1.5 mV | 0.564 mV | slow_hot | met |
-| offset before trim, printed only | none | 4.95 mV | slow_hot | printed |
-| whole circuit at typical, settling | at most 100 ns | 57.9 ns | tt | met |
-| whole circuit at every corner, settling | at most 100 ns | 77.3 ns | slow_hot | met |
+| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 43.0 ns | slow_cold | met |
+| settling, stretch | at most 60 ns | 43.0 ns | slow_cold | met |
+| phase margin, β = 1/3 | at least 55° | 60.6° | fast_cold | met |
+| open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | slow_hot | met |
+| open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.9 dB | slow_hot | met |
+| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.342 mV | slow_cold | met |
+| PSRR at 1 MHz, stretch | at least 40 dB | 28.2 dB | slow_hot | missed (stretch, pending) |
+| supply current, calibration idle | at most 0.6 mA | 0.358 mA | tt | met |
+| done time after EN | at most 20 µs | 17.97 µs | every corner | met |
+| offset after calibration, referred to VIN | at most 1.5 mV | 0.669 mV | slow_hot | met |
+| offset before trim, printed only | none | 0.632 mV | fast_cold | printed |
+| whole circuit at typical, settling | at most 100 ns | 41.5 ns | tt | met |
+| whole circuit at every corner, settling | at most 100 ns | 44.2 ns | slow_cold | met |
+| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 58.7 mV (M7C at VOUT = 0.45 V) | slow_hot | met |
+| core layout (signoff/core.toml) | DRC clean, LVS match | 0 errors, match, 144.9 µm × 87.7 µm | | met |
 | model, FSM bench, reset test, flow | several | not measured | | not built yet (pending) |
 
-The verdict of that run is SIGNOFF OPEN, because the model, the FSM bench, the reset test and the logic flow are not built yet and stand in signoff/pending with the stretch misses, the core layout and the planted faults.
+The verdict of that run is SIGNOFF OPEN, because the model, the FSM bench, the reset test and the logic flow are not built yet and stand in signoff/pending with the PSRR stretch miss and the two planted faults that belong to them. signoff/core.toml, the drawn core on its own, ends with SIGNOFF PASS.
 
 ## Use
 
 ```
-make sim     # whole circuit at typical: calibrates, steps, prints its figures, writes build/sim/whole_tt.png
-make test    # what CI runs: measurement tests, then signoff run on every configuration in signoff/
+make sim        # whole circuit at typical: calibrates, steps, prints its figures, writes build/sim/whole_tt.png
+make test       # what CI runs: layout, layout-rule figures, measurement tests, then signoff run on every configuration in signoff/
 ```
 
 `make sim` prints the bench's figures (done_us, code, offset_mv, settle_ns, idd_ma and more) and plots VOUT and the trim code. A copy of that plot is doc/whole_tt.png.
 
 Both targets first run `make setup`, which installs the Debian packages that the targets use (make, g++, tcl, gnuplot-nox) when one of them is missing. That needs root.
+
+Longer runs, kept out of CI, whose results are recorded in the datasheet:
+
+```
+make crossings  # openloop, loop, settle, noise, psrr and cal (8 samples) at the seven crossings of the ranges
+make mismatch   # cal with 40 fixed-seed samples at each of the four corners, with a histogram
+make layout     # build/layout/majortrim_core.mag and .gds from layout/majortrim_core.tcl
+make layout-png # doc/majortrim_core_layout.png from the built GDS
+```
 
 ## Tools
 
@@ -64,8 +76,10 @@ The project needs these tools on PATH:
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with vlnggen | every bench, and the co-simulated FSM through d_cosim |
 | Verilator | builds the FSM for d_cosim (`make all`) |
-| tclsh 8.6 | measurements, their tests and the plot script |
-| gnuplot (Debian's gnuplot-nox) | the plot of `make sim` only |
+| Magic | draws the core from layout/majortrim_core.tcl and flattens it for layout/rules.tcl |
+| KLayout with its Python module | adds the rppd's EXTBlock layer to the GDS and draws the layout plot |
+| tclsh 8.6 | measurements, their tests, the layout-rule figures and the plot scripts |
+| gnuplot (Debian's gnuplot-nox) | the plots of `make sim` and `make mismatch` |
 
 The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 
@@ -74,10 +88,12 @@ The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
+| layout/ | the core's Magic script, the layout-rule measurement, the EXTBlock and plot scripts |
 | rtl/ | calibration FSM, its d_cosim wrapper, the build rule for the co-simulation library |
-| benches/ | ngspice decks run by signoff |
+| benches/ | ngspice decks run by signoff, and benches.toml, the cells and benches that every configuration includes |
 | meas/ | settling, offset and noise measurements on the decks' records |
-| tests/ | tests of the measurements, with their cases |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| scripts/ | the plot of `make sim` |
-| doc/ | datasheet, design review, design failures |
+| tests/ | tests of the measurements and of the layout-rule script, their cases, and the planted faults |
+| signoff/ | sign-off configurations (the whole circuit, the drawn core), the locked limits and the pending list |
+| sweeps/ | the crossing and mismatch configurations, run by make and never by CI |
+| scripts/ | the plot of `make sim` and the sweep tables |
+| doc/ | datasheet, design review, design failures, plots |
