@@ -9,7 +9,7 @@ PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
 .PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables
 
-all: cosim
+all: cosim layout
 
 # installs only what is missing, so a machine that has everything needs no root and no network
 setup:

@@ -160,3 +160,12 @@ Widening MXP from 2.5 µm to 7.5 µm in the size table gave DRC errors and an LV
 Cause. The row heights of the layout script followed the pair, the mirror and M6, but not MXP and MXN.
 
 Fix. The rows now take the tallest device placed in them, MXP is drawn with the finger count of the table, and the size table is again the only place that holds sizes.
+
+make sim on a fresh clone without the drawn core
+------------------------------------------------
+
+The first CI run after the core was drawn stopped in ``make sim``: signoff found no build/layout/majortrim_core.gds, because only ``make test`` built the layout and ``make sim`` runs first.
+
+Cause. The sign-off configuration names the core's layout, so every bench of signoff/majortrim.toml needs the GDS, while ``make all`` built only the co-simulation library.
+
+Fix. ``make all`` builds the layout too, so ``make sim``, ``make signoff``, ``make crossings`` and ``make mismatch`` all have it.
