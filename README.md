@@ -75,7 +75,8 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with vlnggen | every bench, and the co-simulated FSM through d_cosim |
-| Verilator | builds the FSM for d_cosim (`make all`) |
+| Verilator | builds the FSM for d_cosim and the FSM bench on the model (`make all`) |
+| Icarus Verilog 13 | the reset test of the FSM |
 | Magic | draws the core from layout/majortrim_core.tcl and flattens it for layout/rules.tcl |
 | KLayout with its Python module | adds the rppd's EXTBlock layer to the GDS and draws the layout plot |
 | tclsh 8.6 | measurements, their tests, the layout-rule figures and the plot scripts |
@@ -90,7 +91,7 @@ The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's Magic script, the layout-rule measurement, the EXTBlock and plot scripts |
 | rtl/ | calibration FSM, its d_cosim wrapper, the build rule for the co-simulation library |
-| benches/ | ngspice decks run by signoff, and benches.toml, the cells and benches that every configuration includes |
+| benches/ | ngspice decks and SystemVerilog testbenches run by signoff, and benches.toml, the cells and benches that every configuration includes |
 | meas/ | settling, offset and noise measurements on the decks' records |
 | tests/ | tests of the measurements and of the layout-rule script, their cases, and the planted faults |
 | signoff/ | sign-off configurations (the whole circuit, the drawn core), the locked limits and the pending list |
