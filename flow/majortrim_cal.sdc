@@ -1,0 +1,20 @@
+create_clock -name clk -period 2000 [get_ports clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# bench side
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# the bench changes en and det at least 10 ns after a rising edge and 200 ns before the next,
+# since det settles only once preset is released at mid-period. rst_n also clears the
+# falling-edge flop, so it is released while the clock is low, as in the benches.
+set_input_delay -clock clk -min 10 [get_ports {en det}]
+set_input_delay -clock clk -max 1800 [get_ports {en det}]
+set_input_delay -clock clk -clock_fall -min 10 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -max 800 [get_ports rst_n]
+
+# the outputs must be settled 500 ns before the next rising edge
+set_output_delay -clock clk -min 0 [all_outputs]
+set_output_delay -clock clk -max 500 [all_outputs]
