@@ -1,4 +1,5 @@
 include rtl/cosim.mk
+include flow/flow.mk
 
 SIGNOFF_CONFIG := signoff/majortrim.toml
 SIGNOFF_ALL    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
