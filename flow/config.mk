@@ -18,7 +18,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # the final report gives one worst slack for both corners, so each corner is reported on its own
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 
-# the die is far larger than the logic because the ring on TopMetal1 and TopMetal2 takes 17.5 um a side
+# the die is far larger than the logic, because the power ring on TopMetal1 and TopMetal2 needs
+# 17.5 um on each side of the core
 export DIE_AREA      = 0 0 100 100
 export CORE_AREA     = 17.5 17.5 82.5 82.5
 
@@ -26,7 +27,7 @@ export CORE_AREA     = 17.5 17.5 82.5 82.5
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid and a 30% layer adjustment, which cut routing time to a third
+# tracks on the cells' grid, 30% layer adjustment
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

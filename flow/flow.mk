@@ -1,4 +1,4 @@
-# calibration fsm through the stock openroad flow; the flow bench runs flow/run.tcl itself
+# calibration fsm through the stock openroad flow, which the flow bench also runs
 
 FLOW_GDS := build/flow/results/ihp-sg13g2/majortrim_cal/base/6_final.gds
 
