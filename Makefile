@@ -1,5 +1,6 @@
 include rtl/cosim.mk
 include benches/logic.mk
+include flow/flow.mk
 
 SIGNOFF_CONFIG := signoff/majortrim.toml
 SIGNOFF_ALL    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
