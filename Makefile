@@ -9,7 +9,7 @@ SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 # debian packages behind the targets, as command:package
 PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
-.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables
+.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables plots
 
 all: cosim layout fsm
 
@@ -105,3 +105,7 @@ layout-png: doc/majortrim_core_layout.png
 
 doc/majortrim_core_layout.png: $(LAYOUT_DIR)/majortrim_core.gds layout/plot.py
 	klayout -b -r layout/plot.py -rd gds=$< -rd png=$@
+
+# the datasheet's curves at tt from the last sign-off run of signoff/majortrim.toml
+plots:
+	$(GNUPLOT_ENV) tclsh scripts/plot_curves.tcl --run build/signoff/majortrim --out doc

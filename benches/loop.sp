@@ -34,6 +34,9 @@ let ti = ac2.i(vinj)/(1 - ac2.i(vinj))
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat tdb tph
 meas ac fc_hz when tdb=0
 meas ac ph_fc find tph when tdb=0
 meas ac f180 when tph=-180
