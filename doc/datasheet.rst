@@ -73,13 +73,31 @@ majortrim_cal (rtl/majortrim_cal.sv):
 Trim procedure
 --------------
 
-After power-up, RST_N is pulsed low with the clock running, and then EN is raised. EN passes a two-flop synchroniser, so CAL rises on the third clock edge after EN with trial code 100000. CAL opens the series input switch, ties GN to VCM, connects the detector and turns on a half-step DAC unit, so the op amp compares its own offset with the loop open and the search rounds to the nearest code. During the first half of each decision period PRESET shorts the first-stage output to VOUT, which clears the Miller capacitor's memory of the previous trial. Edges 4 to 8 decide bits 5 to 1. The 9th edge decides bit 0, loads the held code, lowers CAL and raises DONE, 17.97 µs after EN at the worst EN phase. The code is held until the next search.
+After power-up, RST_N is pulsed low with the clock running. The reset sets the held and trial codes to 100000, clears CAL, PRESET and DONE and puts the FSM in IDLE. EN is then raised. EN passes a two-flop synchroniser, and the edges below are counted from the first rising CLK edge that samples EN high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK edge
+     - action
+   * - 1, 2
+     - synchroniser
+   * - 3
+     - CAL rises, trial code 100000
+   * - 4 to 8
+     - decide bits 5 to 1 from DET, set the next trial bit
+   * - 9
+     - decide bit 0, load the held code, CAL falls, DONE rises
+
+DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN against the clock (17.97 µs on the cal bench, where EN rises 30 ns after a clock edge). While CAL is high the series input switch is open, GN is tied to VCM, the detector is connected and a half-step DAC unit is on, so the op amp compares its own offset with the loop open. During the first half of each decision period PRESET shorts the first-stage output to VOUT, which clears the Miller capacitor's memory of the previous trial, and the next rising edge reads DET. A high DET keeps the trial bit. The held code drives TRIM until the next search, and DONE stays high until EN falls.
+
+EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
 VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (slow_hot, sign-off run) and 28.9 ns at the crossings (``make crossings``), both with the extracted core.
 
-A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.40 mV to 0.61 mV at VIN over the corners and crossings over the corners and crossings, smallest at slow_cold, so the range is at least ±12 mV at VIN. The detector's decision is biased, so the search tends to end one code past the nearest one, and the residual after calibration is negative in most samples (by about 0.6 of a step on average). This term is part of the offset budget and is not removed.
+A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.40 mV to 0.61 mV over the corners and crossings (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration is negative in most samples (by about 0.6 of a step on average). This term is part of the offset budget and is not removed.
 
-The search is calibrated again after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row.
+The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.8 mV at slow_hot).
 
 Corners
 -------

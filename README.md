@@ -65,6 +65,9 @@ make crossings  # openloop, loop, settle, noise, psrr and cal (8 samples) at the
 make mismatch   # cal with 40 fixed-seed samples at each of the four corners, with a histogram
 make layout     # build/layout/majortrim_core.mag and .gds from layout/majortrim_core.tcl
 make layout-png # doc/majortrim_core_layout.png from the built GDS
+make flow       # the calibration FSM through the stock OpenROAD flow into build/flow, with its figures
+make flow-png   # doc/majortrim_cal_flow.png from the routed FSM
+make plots      # the datasheet's settle, loop gain and noise curves at tt from the last sign-off run
 ```
 
 ## Tools
@@ -80,7 +83,8 @@ The project needs these tools on PATH:
 | Magic | draws the core from layout/majortrim_core.tcl and flattens it for layout/rules.tcl |
 | KLayout with its Python module | adds the rppd's EXTBlock layer to the GDS and draws the layout plot |
 | tclsh 8.6 | measurements, their tests, the layout-rule figures and the plot scripts |
-| gnuplot (Debian's gnuplot-nox) | the plots of `make sim` and `make mismatch` |
+| gnuplot (Debian's gnuplot-nox) | the plots of `make sim`, `make mismatch`, `make plots` and the model bench |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys (read_slang) | the flow bench: the FSM placed and routed on sg13g2_stdcell |
 
 The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 
@@ -91,10 +95,12 @@ The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's Magic script, the layout-rule measurement, the EXTBlock and plot scripts |
 | rtl/ | calibration FSM, its d_cosim wrapper, the build rule for the co-simulation library |
+| model/ | the real-number model of the driver and its bench |
+| flow/ | the OpenROAD flow configuration, constraints and script of the FSM |
 | benches/ | ngspice decks and SystemVerilog testbenches run by signoff, and benches.toml, the cells and benches that every configuration includes |
 | meas/ | settling, offset and noise measurements on the decks' records |
 | tests/ | tests of the measurements and of the layout-rule script, their cases, and the planted faults |
 | signoff/ | sign-off configurations (the whole circuit, the drawn core), the locked limits and the pending list |
 | sweeps/ | the crossing and mismatch configurations, run by make and never by CI |
-| scripts/ | the plot of `make sim` and the sweep tables |
+| scripts/ | the plots of `make sim` and `make plots`, the sweep and datasheet tables |
 | doc/ | datasheet, design review, design failures, plots |
