@@ -1,4 +1,5 @@
 include rtl/cosim.mk
+include model/model.mk
 
 SIGNOFF_CONFIG := signoff/majortrim.toml
 SIGNOFF_ALL    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -9,7 +10,7 @@ PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
 .PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables
 
-all: cosim layout
+all: cosim model layout
 
 # installs only what is missing, so a machine that has everything needs no root and no network
 setup:

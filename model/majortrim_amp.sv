@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// real-number model of majortrim_top: the op amp as a dominant pole at gb/a0 with a slew limit,
-// a second pole, the inverting gain of -rf/rin, and the trim as an offset step per code.
-// offsets are referred to vin with the sign of (vout - vcm)/2 at vin = vcm.
+// real-number model of majortrim_top. offsets are referred to vin with the sign of (vout - vcm)/2
+// at vin = vcm, so an offset e at vin is 2 * beta * e between gp and gn.
 module majortrim_amp #(
   parameter real DT_NS = 0.1
 ) (
@@ -31,18 +30,18 @@ module majortrim_amp #(
   localparam real DT   = DT_NS * 1e-9;
 
   real a0, w_gb, w_p1, w_p2, slew;
-  real offset_vin;
-  real v_plus, v_minus, target, rate, stage1;
+  real offset, vid, current, stage1;
 
+  // stage1 is the miller integrator's output referred to vout, stage1 = vout - vcm at dc
   initial begin
     stage1 = 0.0;
     vout   = 0.65;
     det    = 1'b0;
   end
 
-  // offset at vin for the present code, and 2 * beta of it at the op amp's input
+  // offset at vin for the present code
   always_comb
-    offset_vin = 1e-3 * (offset_mv + dac_step_mv * (real'(trim) - 32.0));
+    offset = 1e-3 * (offset_mv + dac_step_mv * (real'(trim) - 32.0));
 
   always #(DT_NS) begin
     a0   = 10.0 ** (a0_db / 20.0);
@@ -51,29 +50,28 @@ module majortrim_amp #(
     w_p2 = 2.0 * PI * p2_hz;
     slew = slew_v_per_us * 1e6;
 
-    // while cal is high the series switch opens and gn is tied to vcm, so the op amp compares
-    // its own offset, shifted by the half-step unit and the detector's decision bias
-    if (cal) begin
-      v_plus  = vcm + 2.0 * BETA * (offset_vin + 1e-3 * (half_step_mv + decision_bias_mv));
-      v_minus = vcm;
-    end else begin
-      v_plus  = vcm + 2.0 * BETA * offset_vin;
-      v_minus = vcm + BETA * (vout - vcm) + (1.0 - BETA) * (vin - vcm);
-    end
+    // differential input gp - gn
+    // while cal is high the series switch is open and gn sits at vcm, so the op amp compares its
+    // own offset, shifted by the half-step unit and the detector's decision bias
+    if (cal)
+      vid = 2.0 * BETA * (offset + 1e-3 * (half_step_mv + decision_bias_mv));
+    else
+      vid = 2.0 * BETA * offset - BETA * (vout - vcm) - (1.0 - BETA) * (vin - vcm);
 
-    // first stage: dominant pole with the slew limit on its rate
-    rate = w_gb * (v_plus - v_minus) - w_p1 * stage1;
-    if (rate > slew) rate = slew;
-    if (rate < -slew) rate = -slew;
-    stage1 = stage1 + rate * DT;
+    // first stage into the miller capacitor
+    // the pair's current follows tanh of its input and saturates at the tail current, so the
+    // slope is gb at small signal and the slew rate at large signal
+    current = slew * $tanh(w_gb * vid / slew);
+    stage1  = stage1 + (current - w_p1 * stage1) * DT;
+    if (stage1 > vdd - vcm) stage1 = vdd - vcm;
+    if (stage1 < -vcm) stage1 = -vcm;
 
     // preset shorts the first-stage output to vout, which clears the integrator
-    if (cal && preset)
+    if (preset)
       stage1 = 0.0;
 
-    // second pole, output clipped at the rails
-    target = vcm + stage1;
-    vout   = target + (vout - target) * $exp(-w_p2 * DT);
+    // second pole
+    vout = vcm + stage1 + (vout - vcm - stage1) * $exp(-w_p2 * DT);
     if (vout > vdd) vout = vdd;
     if (vout < 0.0) vout = 0.0;
 

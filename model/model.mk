@@ -1,0 +1,17 @@
+# real-number model with the calibration fsm, built by verilator for the model bench
+
+VERILATOR      ?= verilator
+MODEL_DIR      := build/model
+MODEL_BINARY   := $(MODEL_DIR)/majortrim_model
+MODEL_SOURCES  := model/majortrim_amp.sv rtl/majortrim_cal.sv model/majortrim_model_bench.sv
+
+.PHONY: model
+model: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES) model/model.mk
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	$(VERILATOR) --binary --timing -Wall --top-module majortrim_model_bench \
+	  -Mdir $(MODEL_DIR)/obj -o majortrim_model $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 \
+	  || { cat $(MODEL_DIR)/verilator.log; exit 1; }
+	mv $(MODEL_DIR)/obj/majortrim_model $@
