@@ -1,4 +1,4 @@
-* model_open: open-loop gain, slew rate and half-step unit of the core with its loads
+* model_open: dc gain, slew rate and half-step unit of the core with its loads
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
@@ -38,10 +38,9 @@ let half_step_mv = 1.5e3 * (v(gn) - v(gp) - op1.input_off)
 print half_step_mv
 alter vcal dc = 0
 
-ac dec 20 1 10g
-let gain = db(v(vout))
-meas ac a0_db find gain at=10
-meas ac gb_hz when gain=0
+ac lin 1 10 10
+let a0_db = db(v(vout))
+print a0_db
 
 * slew rate over the middle of the output range, from a settled level at either end
 alterparam level=-0.2

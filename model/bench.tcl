@@ -108,24 +108,45 @@ proc bench {} {
     set stop 600e-9
     set pi [expr {acos(-1)}]
 
-    # open loop and slew rate
+    # dc gain, slew rate and half-step unit
     set text [spice model_open open]
-    foreach name {a0_db gb_hz half_step_mv slew_rise_v_per_us slew_fall_v_per_us} {
+    foreach name {a0_db half_step_mv slew_rise_v_per_us slew_fall_v_per_us} {
         set $name [value $text $name open]
     }
 
-    # loop gain, for the second pole
+    # loop gain
     set text [spice loop loop]
     set pm_deg [value $text pm_deg loop]
-    set fc_mhz [value $text fc_mhz loop]
+    set fc_hz [expr {1e6 * [value $text fc_mhz loop]}]
 
-    # the single second pole that gives the loop its phase margin at its crossover
-    set p1_hz [expr {$gb_hz / pow(10.0, $a0_db / 20.0)}]
-    set lag [expr {180.0 - $pm_deg - 180.0 / $pi * atan(1e6 * $fc_mhz / $p1_hz)}]
-    if {$lag <= 0 || $lag >= 90} {
-        fail [format "phase margin %.2f deg at %.3f MHz leaves %.2f deg for a second pole" $pm_deg $fc_mhz $lag]
+    # gb and p2 are those of the two-pole loop with beta = 1/3 that crosses over where the
+    # transistors' loop does, with the same phase margin. the open loop's unity-gain frequency is
+    # not used, because the nulling zero flattens the gain near it and moves it far above gm1/cc
+    # at slow_cold.
+    set loop_gain [expr {pow(10.0, $a0_db / 20.0) / 3.0}]
+    set p1_hz [expr {$fc_hz / $loop_gain}]
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set lag [expr {180.0 - $pm_deg - 180.0 / $pi * atan($fc_hz / $p1_hz)}]
+        if {$lag <= 0 || $lag >= 90} {
+            fail [format "phase margin %.2f deg at %.3f MHz leaves %.2f deg for a second pole" \
+                $pm_deg [expr {1e-6 * $fc_hz}] $lag]
+        }
+        set p2_hz [expr {$fc_hz / tan($lag * $pi / 180.0)}]
+        set pole [expr {pow($loop_gain, 2) / (1.0 + pow($fc_hz / $p2_hz, 2)) - 1.0}]
+        if {$pole <= 0} {
+            fail [format "a dc loop gain of %.1f dB cannot cross over at %.3f MHz" \
+                [expr {20.0 * log10($loop_gain)}] [expr {1e-6 * $fc_hz}]]
+        }
+        set previous $p1_hz
+        set p1_hz [expr {$fc_hz / sqrt($pole)}]
+        if {abs($p1_hz - $previous) < 1e-9 * $p1_hz} {
+            break
+        }
     }
-    set p2_hz [expr {1e6 * $fc_mhz / tan($lag * $pi / 180.0)}]
+    if {$iteration == 50} {
+        fail "the two-pole loop did not converge"
+    }
+    set gb_hz [expr {$p1_hz * pow(10.0, $a0_db / 20.0)}]
 
     # residual offset and trim step
     set text [spice model_trim trim]
@@ -163,7 +184,7 @@ proc bench {} {
     emit a0_db $a0_db
     emit gb_mhz [expr {1e-6 * $gb_hz}]
     emit loop_pm_deg $pm_deg
-    emit loop_fc_mhz $fc_mhz
+    emit loop_fc_mhz [expr {1e-6 * $fc_hz}]
     emit p2_mhz [expr {1e-6 * $p2_hz}]
     emit slew_rise_v_per_us $slew_rise_v_per_us
     emit slew_fall_v_per_us $slew_fall_v_per_us
@@ -183,11 +204,18 @@ proc bench {} {
     # the settle bench's step on transistors and on the model
     spice model_step step
     set transistors [settle [file join $directory model_step.dat]]
-    model [list +mode=step +record=[file join $directory amp_step.dat] \
-        +start_ns=[expr {1e9 * $start}] +stop_ns=[expr {1e9 * $stop}]]
+    set text [model [list +mode=step +record=[file join $directory amp_step.dat] \
+        +start_ns=[expr {1e9 * $start}] +stop_ns=[expr {1e9 * $stop}]]]
     set amp [settle [file join $directory amp_step.dat]]
     emit transistor_settle_ns $transistors
     emit model_settle_ns $amp
+
+    # the random steps are settled inside the model by the same rule, checked here on this step
+    set own [value $text step_settle_ns step]
+    emit model_rule_settle_ns $own
+    if {abs($own - $amp) > 0.05} {
+        fail [format "the model's settling rule gives %.3f ns where meas/settle.tcl gives %.3f ns" $own $amp]
+    }
     emit settle_error_pct [expr {100.0 * abs($amp - $transistors) / $transistors}]
 
     # random steps, seed fixed

@@ -87,10 +87,51 @@ module majortrim_model_bench;
     end
   endtask
 
+  // records of one step: the 20 ns before it and the window after it
+  real history[], trace[];
+
+  // settling by the rule of meas/settle.tcl: the levels are the mean of the 20 ns before the step
+  // and of the window's last 20%, the band is 0.1% of the step, and the settling time is the
+  // last exit from the band
+  function automatic real settling(input int window, output real last_level, output bit flat);
+    int  tail, last;
+    real first_level, band, low, high, y0, y1, boundary;
+    tail = window / 5;
+    first_level = 0.0;
+    foreach (history[i])
+      first_level += history[i];
+    first_level /= history.size();
+    last_level = 0.0;
+    low = trace[window - tail];
+    high = low;
+    for (int i = window - tail; i < window; i++) begin
+      last_level += trace[i];
+      low = smaller(low, trace[i]);
+      high = larger(high, trace[i]);
+    end
+    last_level /= tail;
+    band = TOL * magnitude(last_level - first_level);
+
+    last = -1;
+    for (int i = window - 1; i >= 0; i--)
+      if (magnitude(trace[i] - last_level) > band) begin
+        last = i;
+        break;
+      end
+    flat = high - low <= band / 2.0 && last < window - 1;
+    if (last < 0)
+      return 0.0;
+    y0 = trace[last];
+    y1 = trace[last + 1];
+    boundary = y0 > last_level ? last_level + band : last_level - band;
+    return DT_NS * (real'(last) + (boundary - y0) / (y1 - y0));
+  endfunction
+
   // the settle bench's step: vout 0.45 V to 0.85 V at start, recorded until stop
   task automatic run_step();
-    real start, stop, time_ns;
-    int  file;
+    real start, stop, time_ns, last_level, settle;
+    int  file, first, lead, window;
+    bit  flat;
     start = argument("start_ns");
     stop  = argument("stop_ns");
     file  = $fopen(record, "w");
@@ -99,32 +140,45 @@ module majortrim_model_bench;
       $fatal(1);
     end
     $fwrite(file, "time v(vout)\n");
+    first = int'(start / DT_NS);
+    lead = int'(LEAD / DT_NS);
+    window = int'(stop / DT_NS) - first;
+    history = new[lead];
+    trace = new[window];
 
     // settle at the first level for 2 us before the record starts
     slew_v_per_us = slew_rise;
     vin = 0.75;
     #(2000.0 + DT_NS / 2.0);
-    for (int i = 0; i <= int'(stop / DT_NS); i++) begin
+    for (int i = 0; i <= first + window; i++) begin
       time_ns = DT_NS * real'(i);
-      if (time_ns >= start)
+      if (i >= first)
         vin = 0.75 + (0.55 - 0.75) * smaller(1.0, (time_ns - start) / EDGE);
+      if (i >= first - lead && i < first)
+        history[i - first + lead] = vout;
+      if (i >= first && i < first + window)
+        trace[i - first] = vout;
       $fwrite(file, "%.15e %.15e\n", 1e-9 * time_ns, vout);
       #(DT_NS);
     end
     $fclose(file);
+    settle = settling(window, last_level, flat);
+    if (!flat || magnitude(last_level - level_for(0.55)) > TOL * (level_for(0.55) - level_for(0.75))) begin
+      $display("error: the step has not settled at the model's dc level by %.1f ns", stop);
+      $fatal(1);
+    end
+    $display("step_settle_ns = %.4f", settle);
   endtask
 
-  // seeded random output levels, each step settled by the rule of meas/settle.tcl
+  // seeded random output levels, each step settled by the rule above
   task automatic run_random();
-    int  steps, window, lead, tail, completed, unsettled, last;
-    real trace[], history[];
-    real level, previous, first_level, last_level, step, band, low, high, settle, worst, target;
-    real y0, y1, boundary;
+    int  steps, window, lead, completed, unsettled;
+    real level, previous, last_level, settle, worst, target, from;
+    bit  flat;
     steps  = count("steps");
     state  = count("seed");
     window = int'(argument("window_ns") / DT_NS);
-    lead = int'(LEAD / DT_NS);
-    tail   = window / 5;
+    lead   = int'(LEAD / DT_NS);
     trace  = new[window];
     history = new[lead];
 
@@ -145,51 +199,18 @@ module majortrim_model_bench;
         level = LOW + (HIGH - LOW) * uniform();
       while (magnitude(level - previous) < 10e-3);
       slew_v_per_us = level > previous ? slew_rise : slew_fall;
+      from = input_for(previous);
       target = input_for(level);
 
       for (int i = 0; i < window; i++) begin
-        if (i < int'(EDGE / DT_NS))
-          vin = input_for(previous) + (target - input_for(previous)) * real'(i + 1) / (EDGE / DT_NS);
-        else
-          vin = target;
+        vin = from + (target - from) * smaller(1.0, real'(i) * DT_NS / EDGE);
         trace[i] = vout;
         #(DT_NS);
       end
 
-      // levels
-      first_level = 0.0;
-      for (int i = 0; i < lead; i++)
-        first_level += history[i];
-      first_level /= lead;
-      last_level = 0.0;
-      low = trace[window - tail];
-      high = low;
-      for (int i = window - tail; i < window; i++) begin
-        last_level += trace[i];
-        low = smaller(low, trace[i]);
-        high = larger(high, trace[i]);
-      end
-      last_level /= tail;
-      step = last_level - first_level;
-      band = TOL * magnitude(step);
-
-      // last exit from the band
-      last = -1;
-      for (int i = window - 1; i >= 0; i--)
-        if (magnitude(trace[i] - last_level) > band) begin
-          last = i;
-          break;
-        end
-      if (last < 0) begin
-        settle = 0.0;
-      end else begin
-        y0 = trace[last];
-        y1 = trace[last + 1];
-        boundary = y0 > last_level ? last_level + band : last_level - band;
-        settle = DT_NS * (real'(last) + (boundary - y0) / (y1 - y0));
-      end
-
-      if (high - low <= band / 2.0 && magnitude(last_level - level) <= band && last < window - 1) begin
+      // a step counts once it is flat at the level that the model's own dc equations give
+      settle = settling(window, last_level, flat);
+      if (flat && magnitude(last_level - level) <= TOL * magnitude(level - previous)) begin
         completed++;
         worst = larger(worst, settle);
       end else begin
