@@ -3,7 +3,9 @@
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 .include benches/harness.inc
-xvcm vcm 0 vcm_ref
+* vcm is ideal here, since the transient stops at fast_cold on the reference's capacitor and
+* gp draws no current
+vcm vcm 0 0.65
 vcal cal 0 0
 xbias ibias vbn vbd 0 majortrim_bias
 xcore vdd 0 gp gn vout vbn vbd cal 0 0 0 0 0 0 vdd majortrim_core

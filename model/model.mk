@@ -16,10 +16,12 @@ $(MODEL_BINARY): $(MODEL_SOURCES) model/model.mk
 	  || { cat $(MODEL_DIR)/verilator.log; exit 1; }
 	mv $(MODEL_DIR)/obj/majortrim_model $@
 
-# the model against the transistors for the settle step at typical, for the datasheet
+# the model against the transistors for the settle step at typical, for the datasheet.
+# signoff sim exits with 1 on a missed row, so its status is not used. signoff empties the run
+# folder first, so the plot fails unless this run wrote both records.
 MODEL_RUN      := build/signoff/majortrim.sim.model/spec/model/tt
 
 model-plot: setup all
-	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0
+	-signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0
 	$(GNUPLOT_ENV) tclsh scripts/plot_model.tcl --transistors $(MODEL_RUN)/model_step.dat \
 	  --model $(MODEL_RUN)/amp_step.dat --png build/sim/model_tt.png

@@ -65,6 +65,7 @@ make crossings  # openloop, loop, settle, noise, psrr and cal (8 samples) at the
 make mismatch   # cal with 40 fixed-seed samples at each of the four corners, with a histogram
 make layout     # build/layout/majortrim_core.mag and .gds from layout/majortrim_core.tcl
 make layout-png # doc/majortrim_core_layout.png from the built GDS
+make model-plot # model bench at tt, then build/sim/model_tt.png, the model against the transistors for the settle step
 ```
 
 ## Tools
@@ -75,7 +76,7 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with vlnggen | every bench, and the co-simulated FSM through d_cosim |
-| Verilator | builds the FSM for d_cosim (`make all`) |
+| Verilator | builds the FSM for d_cosim and the model with the FSM for the model bench (`make all`) |
 | Magic | draws the core from layout/majortrim_core.tcl and flattens it for layout/rules.tcl |
 | KLayout with its Python module | adds the rppd's EXTBlock layer to the GDS and draws the layout plot |
 | tclsh 8.6 | measurements, their tests, the layout-rule figures and the plot scripts |
@@ -90,6 +91,7 @@ The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's Magic script, the layout-rule measurement, the EXTBlock and plot scripts |
 | rtl/ | calibration FSM, its d_cosim wrapper, the build rule for the co-simulation library |
+| model/ | real-number model of the driver, its runs with the FSM, the model bench's script and the model's build rule |
 | benches/ | ngspice decks run by signoff, and benches.toml, the cells and benches that every configuration includes |
 | meas/ | settling, offset and noise measurements on the decks' records |
 | tests/ | tests of the measurements and of the layout-rule script, their cases, and the planted faults |
