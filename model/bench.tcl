@@ -66,11 +66,11 @@ proc spice {deck run {changes {}}} {
     return $text
 }
 
-proc value {text name run} {
+proc value {text name source} {
     global number
     set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*($number)" $text]
     if {$found eq ""} {
-        fail "$run.sp printed no $name"
+        fail "no $name in the output of $source"
     }
     return [scan [lindex $found end] %g]
 }
@@ -106,7 +106,6 @@ proc bench {} {
     }
     set start 100e-9
     set stop 600e-9
-    set pi [expr {acos(-1)}]
 
     # dc gain, slew rate and half-step unit
     set text [spice model_open open]
@@ -123,30 +122,13 @@ proc bench {} {
     # transistors' loop does, with the same phase margin. the open loop's unity-gain frequency is
     # not used, because the nulling zero flattens the gain near it and moves it far above gm1/cc
     # at slow_cold.
-    set loop_gain [expr {pow(10.0, $a0_db / 20.0) / 3.0}]
-    set p1_hz [expr {$fc_hz / $loop_gain}]
-    for {set iteration 0} {$iteration < 50} {incr iteration} {
-        set lag [expr {180.0 - $pm_deg - 180.0 / $pi * atan($fc_hz / $p1_hz)}]
-        if {$lag <= 0 || $lag >= 90} {
-            fail [format "phase margin %.2f deg at %.3f MHz leaves %.2f deg for a second pole" \
-                $pm_deg [expr {1e-6 * $fc_hz}] $lag]
-        }
-        set p2_hz [expr {$fc_hz / tan($lag * $pi / 180.0)}]
-        set pole [expr {pow($loop_gain, 2) / (1.0 + pow($fc_hz / $p2_hz, 2)) - 1.0}]
-        if {$pole <= 0} {
-            fail [format "a dc loop gain of %.1f dB cannot cross over at %.3f MHz" \
-                [expr {20.0 * log10($loop_gain)}] [expr {1e-6 * $fc_hz}]]
-        }
-        set previous $p1_hz
-        set p1_hz [expr {$fc_hz / sqrt($pole)}]
-        if {abs($p1_hz - $previous) < 1e-9 * $p1_hz} {
-            break
-        }
+    set command [list tclsh [file join $root meas two_pole.tcl] --a0-db $a0_db \
+        --fc-mhz [expr {1e-6 * $fc_hz}] --pm-deg $pm_deg]
+    if {[catch {exec {*}$command 2>@1} text]} {
+        fail "two-pole loop: $text"
     }
-    if {$iteration == 50} {
-        fail "the two-pole loop did not converge"
-    }
-    set gb_hz [expr {$p1_hz * pow(10.0, $a0_db / 20.0)}]
+    set gb_hz [expr {1e6 * [value $text gb_mhz two_pole]}]
+    set p2_hz [expr {1e6 * [value $text p2_mhz two_pole]}]
 
     # residual offset and trim step
     set text [spice model_trim trim]
