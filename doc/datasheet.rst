@@ -146,6 +146,145 @@ The cal bench was run with 40 fixed-seed samples at each of the four corners by 
 
    Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch``.
 
+Model
+-----
+
+model/majortrim_amp.sv is a real-number SystemVerilog model of majortrim_top in closed loop. The op amp is a Miller integrator whose input current follows tanh of the input and saturates at the slew rate, with its dominant pole at GB/A0 and a second pole on the output, and the loop is closed with β = 1/3 for the gain of −2. The trim code adds an offset step per code, referred to VIN. While CAL is high the model compares its own offset, shifted by the half-step unit and the detector's decision bias, and PRESET clears the integrator. The parameters are real inputs, so one build serves every corner.
+
+The model bench (model/bench.tcl, a command bench) simulates the extracted core inside the top at its corner, and prints each number that it hands to the model. The decks are in benches/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - measurement
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - A0 (dB)
+     - open loop at 10 Hz with the SAR load and RF to a summing node at VCM, through a DC servo (model_open.sp)
+     - 53.8
+     - 54.5
+     - 51.8
+     - 54.9
+   * - loop crossover (MHz)
+     - loop gain by Tian's injection at GN (loop.sp)
+     - 27.5
+     - 26.4
+     - 20.7
+     - 33.9
+   * - loop phase margin (°)
+     - same run
+     - 67.5
+     - 73.3
+     - 73.6
+     - 60.6
+   * - GB (MHz)
+     - the two-pole loop with β = 1/3 that has the loop's crossover and phase margin (meas/two_pole.tcl)
+     - 89.5
+     - 83.0
+     - 64.8
+     - 117.1
+   * - p2 (MHz)
+     - same
+     - 65.2
+     - 86.0
+     - 68.4
+     - 59.3
+   * - slew rate, rising and falling (V/µs)
+     - VOUT from 0.55 V to 0.75 V after a 0.2 V step at GP, open loop (model_open.sp)
+     - 60.7, 44.0
+     - 56.4, 48.8
+     - 52.0, 44.5
+     - 68.4, 45.2
+   * - offset at code 32 (mV at VIN)
+     - loop closed, VIN at VCM (model_trim.sp)
+     - 0.366
+     - 0.199
+     - 0.265
+     - 0.448
+   * - DAC step (mV at VIN)
+     - code 33 against code 32 (model_trim.sp)
+     - −0.485
+     - −0.420
+     - −0.538
+     - −0.483
+   * - half-step unit (mV at VIN)
+     - input offset added by CAL under the DC servo (model_open.sp)
+     - 0.253
+     - 0.219
+     - 0.281
+     - 0.251
+   * - decision point (mV at VIN)
+     - source in series with GP at which DET flips after one decision (PRESET high, then 1 µs open loop), by bisection to 1/16 of the DAC step (model_decision.sp)
+     - −0.926
+     - −0.668
+     - −0.926
+     - −0.973
+   * - decision bias (mV at VIN)
+     - minus the sum of the offset at code 32, the decision point and the half-step unit
+     - 0.308
+     - 0.251
+     - 0.379
+     - 0.274
+
+The GB of the open loop's unity-gain crossing is not used, because the nulling zero flattens the gain near it (at slow_cold it lies at 133 MHz against 83 MHz for the two-pole loop). The model takes the slew rate of the direction in which each step moves. trim_sign is the sign of the DAC step and is −1 at every corner, so a higher code lowers the offset at VIN.
+
+The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V at 0.1 µs, trim held at code 32, record to 0.6 µs), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The model bench run of 2026-12-25 (``signoff sim signoff/majortrim.toml model --corner CORNER --samples 0``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - settling, transistors (ns)
+     - 40.9
+     - 43.0
+     - 38.9
+     - 36.6
+   * - settling, model (ns)
+     - 31.3
+     - 30.1
+     - 37.0
+     - 36.3
+   * - settle_error_pct (at most 15, judged at tt)
+     - 23.5
+     - 30.0
+     - 4.7
+     - 1.0
+   * - random_steps (at least 10,000)
+     - 10,000
+     - 10,000
+     - 10,000
+     - 10,000
+   * - worst settling of the random steps, model (ns)
+     - 34.7
+     - 30.5
+     - 37.3
+     - 38.2
+   * - sweep points
+     - 331
+     - 381
+     - 298
+     - 332
+   * - cal_residual_mv (at most 1.5)
+     - 0.543
+     - 0.449
+     - 0.654
+     - 0.491
+
+The model agreement row is missed at tt. The transistors' step stays 0.1% above its final value until 41 ns, because the step kicks the output cascode bias VBC (the gate of M7C, held by the small diode MXN) through M7C by about 50 mV, and VBC recovers with a time constant of about 18 ns. The model has no such node. In a trial run outside the benches, with 1 µF added to VBC in a copy of the extracted netlist, the transistors settled in 31.5 ns. The row stands in signoff/pending until either VBC is made stiffer in the core or the model carries the doublet.
+
+.. figure:: model_tt.png
+
+   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band. Written by ``make model-plot`` (scripts/plot_model.tcl from the model bench at tt).
+
+The model bench takes 2.6 to 2.9 CPU-minutes a corner (159 s at tt to 172 s at slow_hot, user plus system, with signoff's own set-up). Most of it is the transistor step (about 50 s), the ten decision runs (about 50 s), the random steps (22 s) and the calibration sweep (15 s).
+
 Layout
 ------
 
@@ -202,9 +341,11 @@ Each bench's CPU time at tt with nominal devices and the extracted core, measure
      - 60.3 s
    * - whole
      - 150.5 s
+   * - model (command bench, with signoff's set-up)
+     - 158.7 s
    * - core_openloop (signoff/core.toml)
      - 13.3 s
 
 ``make layout`` takes 3.6 s. The sign-off run of signoff/majortrim.toml at 09:04 took 9 minutes 44 seconds on 8 cores (60.5 CPU-minutes), and that of signoff/core.toml about 40 seconds.
 
-Not made yet: the real-number model and its bench, the FSM bench, the Icarus reset test and the OpenROAD flow of the FSM, with the two planted faults that belong to them. These stand in signoff/pending. No overload bench exists, no corner with the sf or fs process was run, and noise was estimated only with VOUT at VCM.
+Not made yet: the FSM bench, the Icarus reset test and the OpenROAD flow of the FSM, with the planted logic fault that belongs to them. These stand in signoff/pending. No overload bench exists, no corner with the sf or fs process was run, and noise was estimated only with VOUT at VCM.
