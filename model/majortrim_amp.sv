@@ -30,7 +30,7 @@ module majortrim_amp #(
   localparam real DT   = DT_NS * 1e-9;
 
   real a0, w_gb, w_p1, w_p2, slew;
-  real offset, vid, current, stage1;
+  real offset, vid, rate, stage1;
 
   // stage1 is the miller integrator's output referred to vout, stage1 = vout - vcm at dc
   initial begin
@@ -58,11 +58,11 @@ module majortrim_amp #(
     else
       vid = 2.0 * BETA * offset - BETA * (vout - vcm) - (1.0 - BETA) * (vin - vcm);
 
-    // first stage into the miller capacitor
+    // first stage into the miller capacitor, as the pair's current over cc
     // the pair's current follows tanh of its input and saturates at the tail current, so the
     // slope is gb at small signal and the slew rate at large signal
-    current = slew * $tanh(w_gb * vid / slew);
-    stage1  = stage1 + (current - w_p1 * stage1) * DT;
+    rate   = slew * $tanh(w_gb * vid / slew);
+    stage1 = stage1 + (rate - w_p1 * stage1) * DT;
     if (stage1 > vdd - vcm) stage1 = vdd - vcm;
     if (stage1 < -vcm) stage1 = -vcm;
 
