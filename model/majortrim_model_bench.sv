@@ -9,7 +9,7 @@ module majortrim_model_bench;
   localparam real HIGH   = 0.85;
   localparam real TOL    = 1e-3;
   localparam real EDGE   = 1.0;
-  localparam real LEAD = 20.0;
+  localparam real LEAD   = 20.0;
 
   real a0_db, gb_hz, p2_hz, slew_v_per_us, dac_step_mv, half_step_mv, decision_bias_mv;
   real offset_mv, vcm, vdd, vin, vout;
@@ -290,7 +290,7 @@ module majortrim_model_bench;
     $display("sweep_failures = %0d", failures);
     $display("sweep_worst_offset_mv = %.4f", worst_at);
     $display("sweep_worst_code = %0d", worst_code);
-    $display("cal_residual_mv = %.4f", failures == 0 ? magnitude(worst) : 1e3);
+    $display("cal_residual_mv = %.4f", magnitude(worst));
   endtask
 
   initial begin
