@@ -283,7 +283,7 @@ The model agreement row is missed at tt. The transistors' step stays 0.1% above 
 
    VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band. Written by ``make model-plot`` (scripts/plot_model.tcl from the model bench at tt).
 
-The model bench takes 2.6 to 3.3 CPU-minutes a corner (159 s to 172 s over the four corners, and 196 s in a later run at tt on a busier machine, user plus system with signoff's own set-up). Most of it is the transistor step (about 50 s), the ten decision runs (about 50 s), the random steps (22 s) and the calibration sweep (15 s).
+The model bench takes 2.6 to 3.3 CPU-minutes a corner (159 s to 172 s over the four corners, and 196 s in a later run at tt, user plus system with signoff's own set-up). Most of it is the transistor step (about 50 s), the ten decision runs (about 50 s), the random steps (22 s) and the calibration sweep (15 s).
 
 Layout
 ------
