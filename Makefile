@@ -1,6 +1,7 @@
 include rtl/cosim.mk
 include benches/logic.mk
 include flow/flow.mk
+include model/model.mk
 
 SIGNOFF_CONFIG := signoff/majortrim.toml
 SIGNOFF_ALL    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,7 +12,7 @@ PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
 .PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables plots
 
-all: cosim layout fsm
+all: cosim model layout fsm
 
 # installs only what is missing, so a machine that has everything needs no root and no network
 setup:

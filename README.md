@@ -68,6 +68,7 @@ make layout-png # doc/majortrim_core_layout.png from the built GDS
 make flow       # the calibration FSM through the stock OpenROAD flow into build/flow, with its figures
 make flow-png   # doc/majortrim_cal_flow.png from the routed FSM
 make plots      # the datasheet's settle, loop gain and noise curves at tt from the last sign-off run
+make model-plot # model bench at tt, then build/sim/model_tt.png, the model against the transistors for the settle step
 ```
 
 ## Tools
@@ -78,7 +79,7 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with vlnggen | every bench, and the co-simulated FSM through d_cosim |
-| Verilator | builds the FSM for d_cosim and the FSM bench on the model (`make all`) |
+| Verilator | builds the FSM for d_cosim, the model with the FSM for the model bench, and the FSM bench (`make all`) |
 | Icarus Verilog 13 | the reset test of the FSM |
 | Magic | draws the core from layout/majortrim_core.tcl and flattens it for layout/rules.tcl |
 | KLayout with its Python module | adds the rppd's EXTBlock layer to the GDS and draws the layout plot |
@@ -95,7 +96,7 @@ The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the core's Magic script, the layout-rule measurement, the EXTBlock and plot scripts |
 | rtl/ | calibration FSM, its d_cosim wrapper, the build rule for the co-simulation library |
-| model/ | the real-number model of the driver and its bench |
+| model/ | real-number model of the driver, its runs with the FSM, the model bench's script and the model's build rule |
 | flow/ | the OpenROAD flow configuration, constraints and script of the FSM |
 | benches/ | ngspice decks and SystemVerilog testbenches run by signoff, and benches.toml, the cells and benches that every configuration includes |
 | meas/ | settling, offset and noise measurements on the decks' records |
