@@ -18,11 +18,13 @@ XM3 D1 D1 VDD VDD sg13_lv_pmos w=70u l=0.8u ng=14
 XM4 O1 D1 VDD VDD sg13_lv_pmos w=70u l=0.8u ng=14
 
 * output cascode bias
-* an eighth of the load current (8.75u against 70u) into a short diode near strong inversion, whose
-* vgs falls with temperature as fast as vgs7c plus vdsat7 do, so m7 and m7c both keep 60 mV over
-* vdsat at vout = 0.45 V from 0 C to 85 C
-XMXP VBC D1 VDD VDD sg13_lv_pmos w=8.75u l=0.8u ng=2
-XMXN VBC VBC VSS VSS sg13_lv_nmos w=0.6u l=0.8u
+* half the load current (35u against 70u) into a short diode near strong inversion, whose vgs falls
+* with temperature as fast as vgs7c plus vdsat7 do, so m7 and m7c both keep 60 mV over vdsat at
+* vout = 0.45 V from 0 C to 85 C. the output step kicks vbc through m7c's gate capacitance, and at
+* an eighth of the load current the diode took 18 ns to pull it back, which held vout 0.1% off
+* until 41 ns at tt. four times the current cuts that time about fourfold.
+XMXP VBC D1 VDD VDD sg13_lv_pmos w=35u l=0.8u ng=8
+XMXN VBC VBC VSS VSS sg13_lv_nmos w=1.95u l=0.8u
 
 * tail, 90 uA for slew rate, 9:1 from the bias diode
 XM5 TAIL VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=18

@@ -169,3 +169,38 @@ The first CI run after the core was drawn stopped in ``make sim``: signoff found
 Cause. The sign-off configuration names the core's layout, so every bench of signoff/majortrim.toml needs the GDS, while ``make all`` built only the co-simulation library.
 
 Fix. ``make all`` builds the layout too, so ``make sim``, ``make signoff``, ``make crossings`` and ``make mismatch`` all have it.
+
+Model settling 23.5% faster than the transistors at tt
+------------------------------------------------------
+
+The first run of the model bench gave a model settling time of 31.3 ns at tt against 40.9 ns for the extracted core (23.5%, against the specification's 15%), and 30.1 ns against 43.0 ns at slow_cold. At slow_hot and fast_cold the two agreed within 5%.
+
+Cause. The output step kicks the output cascode bias VBC by about 52 mV through the gate capacitance of M7C. The diode MXN ran at an eighth of the load current and pulled VBC back with a time constant of about 18 ns, which held VOUT 0.1% above its final value until 41 ns. The two-pole model has no such term. On a hand-edited copy of the extracted netlist, 1 µF on VBC brought the transistors to 31.5 ns. The slow node was a fault of the circuit, so the circuit was changed rather than the model.
+
+Attempts, each on hand-edited copies of the extracted netlists of the sign-off run, with MXP and MXN scaled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MXP, MXN
+     - settle bench
+     - headroom (openloop)
+     - result
+   * - both 8 times wider
+     - 74.9 ns at tt
+     - 
+     - much slower, not pursued
+   * - both 4 times wider
+     - 32.6 ns at tt
+     - M7 at VOUT = 0.45 V 41.5 mV at slow_cold
+     - VBC fell about 30 mV (the narrow 0.6 µm diode's threshold differs), so M7 missed its 50 mV
+   * - MXP 4, MXN 3 times wider
+     - 
+     - M7C at VOUT = 0.45 V 50.8 mV at slow_hot
+     - too little for M7C
+   * - MXP 4, MXN 3.25 times wider
+     - 32.6, 35.8, 43.4 and 35.0 ns at tt, slow_cold, slow_hot and fast_cold; falling step 34 ns to 42 ns
+     - M7C 61.7 mV (slow_hot), M7 62.9 mV (slow_cold) at VOUT = 0.45 V
+     - kept; phase margin 59.1° at fast_cold
+
+Fix. MXP is 35 µm/0.8 µm in 8 fingers (half the load current) and MXN 1.95 µm/0.8 µm, in the schematic and the layout script. The core grows to 13,324 µm², and the supply current by about 20 µA.

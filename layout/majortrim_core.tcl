@@ -4,8 +4,8 @@ array set size {
     M2        {nmos 108  1.2  18}
     M3        {pmos 70   0.8  14}
     M4        {pmos 70   0.8  14}
-    MXP       {pmos 8.75 0.8  2}
-    MXN       {nmos 0.6  0.8  1}
+    MXP       {pmos 35   0.8  8}
+    MXN       {nmos 1.95 0.8  1}
     M5        {nmos 90   2    18}
     M6        {pmos 360  0.8  72}
     M7C       {nmos 500  1    100}
