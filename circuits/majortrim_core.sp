@@ -24,7 +24,7 @@ XM4 O1 D1 VDD VDD sg13_lv_pmos w=70u l=0.8u ng=14
 * an eighth of the load current the diode took 18 ns to pull it back, which held vout 0.1% off
 * until 41 ns at tt. four times the current cuts that time about fourfold.
 XMXP VBC D1 VDD VDD sg13_lv_pmos w=35u l=0.8u ng=8
-XMXN VBC VBC VSS VSS sg13_lv_nmos w=1.95u l=0.8u
+XMXN VBC VBC VSS VSS sg13_lv_nmos w=2.25u l=0.8u
 
 * tail, 90 uA for slew rate, 9:1 from the bias diode
 XM5 TAIL VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=18

@@ -5,6 +5,24 @@ majortrim is an inverting gain-of-two driver for a 10-bit sampling SAR on IHP SG
 
 The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µm) at 45 µA a side drives a PMOS mirror (M3, M4). The second stage is a PMOS common source (M6) with a cascoded NMOS sink (M7, M7C), whose cascode gate VBC comes from a diode fed by a copy of the load current. RZ (rppd, about 2.3 kΩ) and CC (cap_cmim, 1.5 pF) compensate the loop between the first-stage output O1 and VOUT. RIN and RF are rppd units of 4 kΩ, one for RIN and two in series for RF.
 
+.. code-block:: text
+
+                 RIN 4 kohm          RF 8 kohm
+    VIN ---------/\/\/\-----+--------/\/\/\---------------+
+                            | X                           |
+                      +-----+------+                      |
+    VCM --------------| calsw      |-- GN --+   +---------+------+--- VOUT --- SAR switch --- 2 pF
+                      |            |-- GP --+---| core           |      |
+                      +------------+            | M1..M7, RZ, CC |      |
+                            ^ CAL               | PRESET, DAC    |      |
+                            |                   +----------------+      |
+                            |                      ^ TRIM[5:0]  ^ VBN, VBD
+    CLK, RST_N, EN    +-----+---------+            | PRESET     |        +--------+
+    ----------------->| majortrim_cal |------------+       +----+---+    | detect |
+                      | (FSM)         |<-- DET ------------| bias   |    +---+----+
+                      +---------------+                    +--------+        |
+                            DONE                          IBIAS 10 uA        +---> DET
+
 The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The figures come from the sign-off run of 2026-12-25 09:04 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
 
 Pins
@@ -70,6 +88,29 @@ majortrim_cal (rtl/majortrim_cal.sv):
      - output
      - high from the end of a search until EN falls
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply VDD
+     - 1.14 V to 1.26 V
+   * - temperature
+     - 0 °C to 85 °C
+   * - bias current into IBIAS
+     - 10 µA
+   * - common mode at VCM
+     - 0.65 V, from the SAR's reference (500 Ω and 20 pF in every bench)
+   * - output range
+     - 0.45 V to 0.85 V
+   * - load
+     - the SAR's sampling switch and 2 pF
+   * - calibration clock CLK
+     - 500 kHz
+
 Trim procedure
 --------------
 
@@ -99,8 +140,8 @@ A high TRIM bit steers its group to the diode side of the mirror, which pulls VO
 
 The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.8 mV at slow_hot).
 
-Corners
--------
+Simulation corners
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -167,141 +208,52 @@ The cal bench was run with 40 fixed-seed samples at each of the four corners by 
 Model
 -----
 
-model/majortrim_amp.sv is a real-number SystemVerilog model of majortrim_top in closed loop. The op amp is a Miller integrator whose input current follows tanh of the input and saturates at the slew rate, with its dominant pole at GB/A0 and a second pole on the output, and the loop is closed with β = 1/3 for the gain of −2. The trim code adds an offset step per code, referred to VIN. While CAL is high the model compares its own offset, shifted by the half-step unit and the detector's decision bias, and PRESET clears the integrator. The parameters are real inputs, so one build serves every corner.
+model/majortrim_amp.sv is a real-number SystemVerilog model of majortrim_top in closed loop. The op amp is a Miller integrator whose input current follows tanh of the input and saturates at the slew rate, with its dominant pole at GB/A0 and a second pole on the output, and the loop is closed with β = 1/3 for the gain of −2. The trim code adds an offset step per code, referred to VIN. While CAL is high the model compares its own offset, shifted by the half-step unit and the detector's decision bias, and PRESET clears the integrator. The parameters are real inputs, so one Verilator build serves every corner.
 
-The model bench (model/bench.tcl, a command bench) simulates the extracted core inside the top at its corner, and prints each number that it hands to the model. The decks are in benches/.
+The model bench (model/bench.tcl, a command bench of the sign-off run) simulates the extracted core inside the top at its corner, and prints each number that it hands to the model:
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - measurement
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - A0 (dB)
-     - open loop at 10 Hz with the SAR load and RF to a summing node at VCM, through a DC servo (model_open.sp)
-     - 53.8
-     - 54.5
-     - 51.8
-     - 54.9
-   * - loop crossover (MHz)
-     - loop gain by Tian's injection at GN (loop.sp)
-     - 27.5
-     - 26.4
-     - 20.7
-     - 33.9
-   * - loop phase margin (°)
-     - same run
-     - 67.5
-     - 73.3
-     - 73.6
-     - 60.6
-   * - GB (MHz)
-     - the two-pole loop with β = 1/3 that has the loop's crossover and phase margin (meas/two_pole.tcl)
-     - 89.5
-     - 83.0
-     - 64.8
-     - 117.1
-   * - p2 (MHz)
-     - same
-     - 65.2
-     - 86.0
-     - 68.4
-     - 59.3
-   * - slew rate, rising and falling (V/µs)
-     - VOUT from 0.55 V to 0.75 V after a 0.2 V step at GP, open loop (model_open.sp)
-     - 60.7, 44.0
-     - 56.4, 48.8
-     - 52.0, 44.5
-     - 68.4, 45.2
-   * - offset at code 32 (mV at VIN)
-     - loop closed, VIN at VCM (model_trim.sp)
-     - 0.366
-     - 0.199
-     - 0.265
-     - 0.448
-   * - DAC step (mV at VIN)
-     - code 33 against code 32 (model_trim.sp)
-     - −0.485
-     - −0.420
-     - −0.538
-     - −0.483
-   * - half-step unit (mV at VIN)
-     - input offset added by CAL under the DC servo (model_open.sp)
-     - 0.253
-     - 0.219
-     - 0.281
-     - 0.251
-   * - decision point (mV at VIN)
-     - source in series with GP at which DET flips after one decision (PRESET high, then 1 µs open loop), by bisection to 1/16 of the DAC step (model_decision.sp)
-     - −0.926
-     - −0.668
-     - −0.926
-     - −0.973
-   * - decision bias (mV at VIN)
-     - minus the sum of the offset at code 32, the decision point and the half-step unit
-     - 0.308
-     - 0.251
-     - 0.379
-     - 0.274
+   * - A0
+     - open loop at 10 Hz with the SAR load and RF to a summing node at VCM, through a DC servo (benches/model_open.sp)
+   * - GB and p2
+     - the two-pole loop with β = 1/3 that has the crossover and phase margin of the loop gain by Tian's injection at GN (benches/loop.sp, meas/two_pole.tcl)
+   * - slew rate, rising and falling
+     - VOUT from 0.55 V to 0.75 V after a 0.2 V step at GP, open loop (benches/model_open.sp)
+   * - offset and DAC step
+     - loop closed, VIN at VCM, at codes 32 and 33 (benches/model_trim.sp)
+   * - half-step unit
+     - input offset that CAL adds under the DC servo (benches/model_open.sp)
+   * - decision bias
+     - the source in series with GP at which DET flips after one decision (PRESET high, then 1 µs open loop), by bisection to 1/16 of the DAC step, less the offset and the half-step unit (benches/model_decision.sp)
 
-The GB of the open loop's unity-gain crossing is not used, because the nulling zero flattens the gain near it (at slow_cold it lies at 133 MHz against 83 MHz for the two-pole loop). The model takes the slew rate of the direction in which each step moves. trim_sign is the sign of the DAC step and is −1 at every corner, so a higher code lowers the offset at VIN.
+The GB of the open loop's unity-gain crossing is not used, because the nulling zero flattens the gain near it. The model takes the slew rate of the direction in which each step moves.
 
-The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V at 0.1 µs, trim held at code 32, record to 0.6 µs), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The model bench run of 2026-12-25 (``signoff sim signoff/majortrim.toml model --corner CORNER --samples 0``) gave:
+The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V, trim held at code 32), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The figures of the model bench in the sign-off run are in the table "Real-number model, parameters and results" under Electrical characteristics. trim_sign is the sign of the DAC step, so −1 means that a higher code lowers the offset at VIN.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - settling, transistors (ns)
-     - 40.9
-     - 43.0
-     - 38.9
-     - 36.6
-   * - settling, model (ns)
-     - 31.3
-     - 30.1
-     - 37.0
-     - 36.3
-   * - settle_error_pct (at most 15, judged at tt)
-     - 23.5
-     - 30.0
-     - 4.7
-     - 1.0
-   * - random_steps (at least 10,000)
-     - 10,000
-     - 10,000
-     - 10,000
-     - 10,000
-   * - worst settling of the random steps, model (ns)
-     - 34.7
-     - 30.5
-     - 37.3
-     - 38.2
-   * - sweep points
-     - 331
-     - 381
-     - 298
-     - 332
-   * - cal_residual_mv (at most 1.5)
-     - 0.543
-     - 0.449
-     - 0.654
-     - 0.491
-
-The model agreement row is missed at tt. The transistors' step stays 0.1% above its final value until 41 ns, because the step kicks the output cascode bias VBC (the gate of M7C, held by the small diode MXN) through M7C by about 50 mV, and VBC recovers with a time constant of about 18 ns. The model has no such node. In a trial run outside the benches, with 1 µF added to VBC in a copy of the extracted netlist, the transistors settled in 31.5 ns. The row stands in signoff/pending until either VBC is made stiffer in the core or the model carries the doublet.
+The model first missed its agreement row at tt (31.3 ns against 40.9 ns, 23.5%), because the output step kicked the output cascode bias VBC, which recovered slowly. The circuit was changed (design failures, "Model settling 23.5% faster than the transistors at tt").
 
 .. figure:: model_tt.png
 
    VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band. Written by ``make model-plot`` (scripts/plot_model.tcl from the model bench at tt).
 
-The model bench takes 2.6 to 3.3 CPU-minutes a corner (159 s to 172 s over the four corners, and 196 s in a later run at tt, user plus system with signoff's own set-up). Most of it is the transistor step (about 50 s), the ten decision runs (about 50 s), the random steps (22 s) and the calibration sweep (15 s).
+Calibration logic
+-----------------
+
+rtl/majortrim_cal.sv is synthesisable SystemVerilog that Yosys reads with read_slang. It has 24 flip-flops. Three benches of the sign-off run judge it, and their figures are in the table "Calibration logic" under Electrical characteristics.
+
+The FSM bench (benches/majortrim_cal_tb.sv, built by Verilator) runs the FSM against the real-number model with fixed nominal parameters (A0 68.7 dB, GB 97.9 MHz, p2 117 MHz and a DAC step of −0.48 mV, from the sign-off run of 2026-12-25 09:04 at tt, and 60 V/µs). For the code check the decision bias is zero and the half-step unit is exactly half a step, so the check judges the logic's rounding alone. After every edge the bench checks CAL, DONE, PRESET in both halves of each period and TRIM against a reference search fed with the DET values that the FSM sampled. It checks DONE on the 9th edge for EN on a clock edge (both sampled and missed, since a zero-delay simulation cannot show a metastable flop), 1 ns after an edge and mid-period. It checks EN falling at each of the last three decision edges against the latency stated under Trim procedure, aborts before edges 3 and 5 with a second calibration after each, and the final code against the rounded ideal code for 376 offsets (−10 mV to +10 mV in eighths of a step, then whole steps out to ±19.8 mV so that both clamps are reached).
+
+The reset test (benches/majortrim_cal_reset_tb.sv, Icarus) runs the clock from time zero with RST_N pulsed low and EN and DET unknown until the reset has been applied. It then drives EN and DET to known values through a full search, an aborted search and a second reset during a search, and counts the output bits that are X or Z, sampled every 250 ns for 100 µs.
+
+The flow bench (flow/run.tcl) takes the FSM through the stock OpenROAD flow on sg13g2_stdcell with the slow and fast corners (CORNERS = slow fast), a 2 µs clock and a derate of 0.95 early and 1.05 late (flow/majortrim_cal.sdc), on a die of 100 µm by 100 µm for the power ring, and reads the route violations and the worst setup and hold slack of each corner from the flow's own reports. The inputs EN and DET are constrained to arrive 10 ns to 1800 ns after the rising clock edge, and RST_N is timed against the falling edge, where the benches release it. The flow's own KLayout DRC of the block reports only the metal and active density rules over the whole die, which the block leaves to the level that places it, and the bench does not count them.
+
+.. figure:: majortrim_cal_flow.png
+
+   The FSM after the stock OpenROAD flow (plot by ``make flow-png``).
 
 Layout
 ------

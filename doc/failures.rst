@@ -201,6 +201,14 @@ Attempts, each on hand-edited copies of the extracted netlists of the sign-off r
    * - MXP 4, MXN 3.25 times wider
      - 32.6, 35.8, 43.4 and 35.0 ns at tt, slow_cold, slow_hot and fast_cold; falling step 34 ns to 42 ns
      - M7C 61.7 mV (slow_hot), M7 62.9 mV (slow_cold) at VOUT = 0.45 V
-     - kept; phase margin 59.1° at fast_cold
+     - phase margin 59.1° at fast_cold
+   * - the same, drawn (MXP in 8 fingers of 4.375 µm, MXN 1.95 µm), sign-off run of 2026-12-25 11:03
+     - 32.6, 35.8, 43.6 and 35.0 ns; the model agreed within 14.5% at tt
+     - M7C at VOUT = 0.45 V 43.5 mV at slow_hot, M7 79 mV at slow_cold
+     - VBC about 17 mV higher than the scaled copies gave, since eight narrow fingers of MXP carry more current than two wide ones, so M7C missed its 50 mV
+   * - drawn, MXN 2.2 µm and 2.3 µm (hand-edited copies of that run's extraction)
+     - 
+     - 60.3 mV and 66.3 mV for M7C (slow_hot), 65.4 mV and 60.6 mV for M7 (slow_cold)
+     - 2.25 µm kept, between the two
 
-Fix. MXP is 35 µm/0.8 µm in 8 fingers (half the load current) and MXN 1.95 µm/0.8 µm, in the schematic and the layout script. The core grows to 13,324 µm², and the supply current by about 20 µA.
+Fix. MXP is 35 µm/0.8 µm in 8 fingers (half the load current) and MXN 2.25 µm/0.8 µm, in the schematic and the layout script. The core grows to 13,324 µm², and the supply current by about 20 µA.

@@ -5,7 +5,7 @@ array set size {
     M3        {pmos 70   0.8  14}
     M4        {pmos 70   0.8  14}
     MXP       {pmos 35   0.8  8}
-    MXN       {nmos 1.95 0.8  1}
+    MXN       {nmos 2.25 0.8  1}
     M5        {nmos 90   2    18}
     M6        {pmos 360  0.8  72}
     M7C       {nmos 500  1    100}

@@ -142,6 +142,26 @@ record::run signoff_tables {
         "VOUT recovery after DONE, worst (ns)"          ""             cal recovery_ns      max   1
     }
 
+    set model {
+        "A0, loaded by RF (dB)"                          ""                 model a0_db                  min   1
+        "GB of the equivalent two-pole loop (MHz)"       ""                 model gb_mhz                 min   1
+        "second pole of the same (MHz)"                  ""                 model p2_mhz                 min   1
+        "slew rate, rising (V/µs)"                       ""                 model slew_rise_v_per_us     min   1
+        "slew rate, falling (V/µs)"                      ""                 model slew_fall_v_per_us     min   1
+        "offset at VIN, code 32 (mV)"                    ""                 model offset_mv              range 3
+        "DAC step at VIN (mV)"                           ""                 model dac_step_mv            range 3
+        "trim sign"                                      ""                 model trim_sign              range 0
+        "half-step unit at VIN (mV)"                     ""                 model half_step_mv           range 3
+        "decision bias at VIN (mV)"                      ""                 model decision_bias_mv       range 3
+        "settling of the settle step, transistors (ns)"  ""                 model transistor_settle_ns   max   1
+        "settling of the same step, model (ns)"          ""                 model model_settle_ns        max   1
+        "model against transistors (%)"                  "at most 15 (tt)"  model settle_error_pct       max   1
+        "random steps carried"                           "at least 10000"   model random_steps           min   0
+        "worst settling of the random steps, model (ns)" ""                 model random_worst_settle_ns max   1
+        "offsets in the calibration sweep"               ""                 model sweep_points           min   0
+        "worst residual of the calibration sweep (mV)"   "at most 1.5"      model cal_residual_mv        max   3
+    }
+
     set logic {
         "failed checks of the FSM bench"             "at most 0"      fsm   failures          0
         "checks made by the FSM bench"               ""               fsm   checks            0
@@ -164,6 +184,7 @@ record::run signoff_tables {
     append text [table $run "VDS − VDSAT with the loop closed (mV)" $headroom] \n\n
     append text [table $run "Shares of the output noise power (%)" $shares] \n\n
     append text [table $run "Calibration, 8 fixed-seed samples a corner" $calibration] \n\n
+    append text [table $run "Real-number model, parameters and results" $model] \n\n
     append text [single $run "Calibration logic" $logic] \n
 
     set channel [open [dict get $options out] w]
