@@ -3,9 +3,7 @@
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 .include benches/harness.inc
-* vcm is ideal here, since the transient stops at fast_cold on the reference's capacitor and
-* gp draws no current
-vcm vcm 0 0.65
+xvcm vcm 0 vcm_ref
 vcal cal 0 0
 xbias ibias vbn vbd 0 majortrim_bias
 xcore vdd 0 gp gn vout vbn vbd cal 0 0 0 0 0 0 vdd majortrim_core
@@ -25,6 +23,11 @@ vstep gq vcm pwl(0 0 10n 0 11n {drive})
 vshift vout sv dc {level}
 lservo sv gn 1e6
 cservo gn 0 1
+
+* the slew transients stop at fast_cold on their first steps (timestep too small, at vbn or at the
+* reference's capacitor) after reset re-solves the operating point; 1 tohm from every node to ground
+* lets them start and moves the slew rates by less than 0.3% at the other corners
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -212,3 +212,21 @@ Attempts, each on hand-edited copies of the extracted netlists of the sign-off r
      - 2.25 µm kept, between the two
 
 Fix. MXP is 35 µm/0.8 µm in 8 fingers (half the load current) and MXN 2.25 µm/0.8 µm, in the schematic and the layout script. The core grows to 13,324 µm², and the supply current by about 20 µA.
+
+Model settling 15.2% slower than the transistors at tt
+------------------------------------------------------
+
+With MXN at 2.25 µm the sign-off run of 2026-12-25 11:50 gave 37.5 ns for the model and 32.6 ns for the extracted core at tt (15.2%, against the specification's 15%). The run before it, with MXN at 1.95 µm, had met the row at 14.5%. This is the third recorded attempt on the row, which stays on the pending list.
+
+Cause, as far as it was traced. The transistors' 0.4 V step overshoots 0.8% and then undershoots 1.1% before it settles, and a 20 mV step on the same deck does the same (1.3% and 0.7%), so the shape is linear. The step computed from the loop gain that the loop bench measures (Tian's injection at GN) reproduces it, with the undershoot and its tail of about 6 ns. The two-pole loop that the model takes has the loop's crossover and phase margin, but it overshoots 2.7% and undershoots only 0.11%, just outside the 0.1% band, so its settling time is decided by that small undershoot: on the same parameters, p2 at 70 MHz or at 55 MHz instead of 63 MHz gives 30.5 ns or 42.2 ns. Least-squares fits of the measured loop gain from 1 MHz to 150 MHz or 300 MHz, with a second and a third pole, or with the first-stage mirror's pole and zero, overshoot 3% to 6% and give no such tail either (numbers from a scratch script on that run's loop records, not kept).
+
+Fix. None yet. The loop's magnitude stays within 0.05 dB of an integrator up to the crossover while its phase falls about 0.8° a megahertz, and the tail is a feature of that size; a model term for it (a measured doublet with its own ports) is the next step, and the row is judged again after it.
+
+Model bench stopped at fast_cold on the slew transient
+-------------------------------------------------------
+
+After MXN was widened, the model bench's open-loop deck stopped at fast_cold on its first transient ("Timestep too small" at 2.3 ps, at node vbn), so the model, its random steps and its calibration sweep had no value there, and the planted DAC polarity fault could not be judged. An earlier cut of the deck had stopped in the same place at the reference's capacitor, and VCM was then held ideal in that deck.
+
+Cause. After ``reset``, the transient re-solves the operating point with the DC servo's inductor and capacitor and fails on its first steps. The same deck with trapezoidal integration, a smaller gmin or a 1 TΩ shunt from every node to ground runs through; it is a convergence failure, not a property of the circuit.
+
+Fix. ``.option rshunt=1e12`` in benches/model_open.sp, and VCM again through the reference's 500 Ω and 20 pF, as in every other bench. The slew rates move by less than 0.3% at the other three corners (hand runs of the deck at each corner with and without the option).
