@@ -23,7 +23,7 @@ The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µ
                       +---------------+                    +--------+        |
                             DONE                          IBIAS 10 uA        +---> DET
 
-The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The figures come from the sign-off run of 2026-12-25 09:04 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
+The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-25 11:50 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
 
 Pins
 ----
@@ -138,7 +138,7 @@ VOUT must be given 1 µs after DONE to return from the rail before it is sampled
 
 A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.40 mV to 0.61 mV over the corners and crossings (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration is negative in most samples (by about 0.6 of a step on average). This term is part of the offset budget and is not removed.
 
-The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.8 mV at slow_hot).
+The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.9 mV at slow_hot in the sign-off run).
 
 Simulation corners
 ------------------
@@ -181,7 +181,7 @@ Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unl
 
 .. include:: signoff.rst.inc
 
-The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 10% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 40.6 ns.
+The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 11.2% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 38.6 ns.
 
 .. figure:: whole_tt.png
 
@@ -234,7 +234,7 @@ The GB of the open loop's unity-gain crossing is not used, because the nulling z
 
 The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V, trim held at code 32), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The figures of the model bench in the sign-off run are in the table "Real-number model, parameters and results" under Electrical characteristics. trim_sign is the sign of the DAC step, so −1 means that a higher code lowers the offset at VIN.
 
-The model first missed its agreement row at tt (31.3 ns against 40.9 ns, 23.5%), because the output step kicked the output cascode bias VBC, which recovered slowly. The circuit was changed (design failures, "Model settling 23.5% faster than the transistors at tt").
+The model misses its agreement row at tt in the sign-off run: 37.5 ns against 32.6 ns for the transistors, 15.2% against at most 15%, and the row stands on the pending list after three recorded attempts (design failures, "Model settling 23.5% faster than the transistors at tt" and "Model settling 15.2% slower than the transistors at tt"). The first model was 23.5% too fast, because the output step kicked the output cascode bias VBC, which recovered slowly, and the circuit was changed. Now the model is too slow: the transistors' step overshoots less and then undershoots with a tail of about 6 ns, which the loop gain shows but which the two-pole model cannot show, and the model's settling time is set by an undershoot just outside the 0.1% band. At the other three corners the model lies within 3.2% to 13.4% of the transistors (the specification compares the two at typical only).
 
 .. figure:: model_tt.png
 
@@ -245,7 +245,7 @@ Calibration logic
 
 rtl/majortrim_cal.sv is synthesisable SystemVerilog that Yosys reads with read_slang. It has 24 flip-flops. Three benches of the sign-off run judge it, and their figures are in the table "Calibration logic" under Electrical characteristics.
 
-The FSM bench (benches/majortrim_cal_tb.sv, built by Verilator) runs the FSM against the real-number model with fixed nominal parameters (A0 68.7 dB, GB 97.9 MHz, p2 117 MHz and a DAC step of −0.48 mV, from the sign-off run of 2026-12-25 09:04 at tt, and 60 V/µs). For the code check the decision bias is zero and the half-step unit is exactly half a step, so the check judges the logic's rounding alone. After every edge the bench checks CAL, DONE, PRESET in both halves of each period and TRIM against a reference search fed with the DET values that the FSM sampled. It checks DONE on the 9th edge for EN on a clock edge (both sampled and missed, since a zero-delay simulation cannot show a metastable flop), 1 ns after an edge and mid-period. It checks EN falling at each of the last three decision edges against the latency stated under Trim procedure, aborts before edges 3 and 5 with a second calibration after each, and the final code against the rounded ideal code for 376 offsets (−10 mV to +10 mV in eighths of a step, then whole steps out to ±19.8 mV so that both clamps are reached).
+The FSM bench (benches/majortrim_cal_tb.sv, built by Verilator) runs the FSM against the real-number model with fixed nominal parameters (A0 68.7 dB, GB 97.9 MHz, p2 117 MHz and a DAC step of −0.48 mV, taken from the sign-off run of 2026-12-25 09:04 at tt, before the last change of the core, and 60 V/µs). For the code check the decision bias is zero and the half-step unit is exactly half a step, so the check judges the logic's rounding alone. After every edge the bench checks CAL, DONE, PRESET in both halves of each period and TRIM against a reference search fed with the DET values that the FSM sampled. It checks DONE on the 9th edge for EN on a clock edge (both sampled and missed, since a zero-delay simulation cannot show a metastable flop), 1 ns after an edge and mid-period. It checks EN falling at each of the last three decision edges against the latency stated under Trim procedure, aborts before edges 3 and 5 with a second calibration after each, and the final code against the rounded ideal code for 376 offsets (−10 mV to +10 mV in eighths of a step, then whole steps out to ±19.8 mV so that both clamps are reached).
 
 The reset test (benches/majortrim_cal_reset_tb.sv, Icarus) runs the clock from time zero with RST_N pulsed low and EN and DET unknown until the reset has been applied. It then drives EN and DET to known values through a full search, an aborted search and a second reset during a search, and counts the output bits that are X or Z, sampled every 250 ns for 100 µs.
 
@@ -262,7 +262,7 @@ Layout
 
    The core as ``make layout`` draws it from layout/majortrim_core.tcl (plot by ``make layout-png``).
 
-The core measures 144.9 µm by 87.7 µm (12,704 µm²). The input pair sits in a two-dimensional common centroid (ABBA over BAAB) with dummies at the row ends, and M5 below it shares the VBN gate line with M7. The mirror is interdigitated between dummies with MXP beside it, and M6 runs along the same NWell row. M7C sits above M7 with its bias diode MXN in the gap between the columns. The 64 active DAC units (63 plus the half-step unit) form one array in a ring of dummies, with each binary group point-symmetric about the centre. RZ and CC lie to the right of the DAC, between the O1 gate line and the VOUT trunk.
+The core measures 152.0 µm by 87.7 µm (13,324 µm²). The input pair sits in a two-dimensional common centroid (ABBA over BAAB) with dummies at the row ends, and M5 below it shares the VBN gate line with M7. The mirror is interdigitated between dummies with MXP beside it, and M6 runs along the same NWell row. M7C sits above M7 with its bias diode MXN in the gap between the columns. The 64 active DAC units (63 plus the half-step unit) form one array in a ring of dummies, with each binary group point-symmetric about the centre. RZ and CC lie to the right of the DAC, between the O1 gate line and the VOUT trunk.
 
 signoff/core.toml judges the drawn core: the kit's KLayout DRC finds no error, LVS matches 60 devices and 15 ports, and the extracted core alone has 65.9 dB of open-loop gain at slow_hot with a kit bias diode in the bench. The project's own script (layout/rules.tcl, run by ``make layout-rules``) measures two of the kit's rules on the same layout (run of 2026-12-25 on the built core):
 

@@ -24,28 +24,34 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
 
 ## Results
 
-The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. They come from the sign-off run of 2026-12-25 09:04 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
+The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 11:50 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
 
-| row | limit | worst (extracted core) | where | status |
-|---|---|---|---|---|
-| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 43.0 ns | slow_cold | met |
-| settling, stretch | at most 60 ns | 43.0 ns | slow_cold | met |
-| phase margin, β = 1/3 | at least 55° | 60.6° | fast_cold | met |
-| open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | slow_hot | met |
-| open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.9 dB | slow_hot | met |
-| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.342 mV | slow_cold | met |
-| PSRR at 1 MHz, stretch | at least 40 dB | 28.2 dB | slow_hot | missed (stretch, pending) |
-| supply current, calibration idle | at most 0.6 mA | 0.358 mA | tt | met |
-| done time after EN | at most 20 µs | 17.97 µs | every corner | met |
-| offset after calibration, referred to VIN | at most 1.5 mV | 0.669 mV | slow_hot | met |
-| offset before trim, printed only | none | 0.632 mV | fast_cold | printed |
-| whole circuit at typical, settling | at most 100 ns | 41.5 ns | tt | met |
-| whole circuit at every corner, settling | at most 100 ns | 44.2 ns | slow_cold | met |
-| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 58.7 mV (M7C at VOUT = 0.45 V) | slow_hot | met |
-| core layout (signoff/core.toml) | DRC clean, LVS match | 0 errors, match, 144.9 µm × 87.7 µm | | met |
-| model, FSM bench, reset test, flow | several | not measured | | not built yet (pending) |
+| row | limit | worst | source | where | status |
+|---|---|---|---|---|---|
+| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 43.4 ns | extracted core | slow_hot | met |
+| settling, stretch | at most 60 ns | 43.4 ns | extracted core | slow_hot | met |
+| phase margin, β = 1/3 | at least 55° | 59.1° | extracted core | fast_cold | met |
+| open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | extracted core | slow_hot | met |
+| open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.9 dB | extracted core | slow_hot | met |
+| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.345 mV | extracted core | slow_cold | met |
+| PSRR at 1 MHz, stretch | at least 40 dB | 28.2 dB | extracted core | slow_hot | missed (stretch, pending) |
+| supply current, calibration idle | at most 0.6 mA | 0.378 mA | extracted core | tt | met |
+| done time after EN | at most 20 µs | 17.97 µs | extracted core | every corner | met |
+| offset after calibration, referred to VIN | at most 1.5 mV | 0.593 mV | extracted core | slow_hot | met |
+| offset before trim, printed only | none | 1.485 mV | extracted core | fast_cold | printed |
+| whole circuit at typical, settling | at most 100 ns | 37.1 ns | extracted core | tt | met |
+| whole circuit at every corner, settling | at most 100 ns | 42.8 ns | extracted core | slow_hot | met |
+| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 63.0 mV (M7 at VOUT = 0.45 V) | extracted core | slow_cold | met |
+| model against transistors, settle step | at most 15% | 15.2% (37.5 ns against 32.6 ns) | model and extracted core | tt | missed (pending) |
+| model, random steps carried | at least 10,000 | 10,000 | model | every corner | met |
+| model, residual of the calibration sweep | at most 1.5 mV | 0.639 mV | model with the FSM | slow_hot | met |
+| FSM bench, failed checks | 0 | 0 of 24,353 checks | FSM on the model | | met |
+| reset test, unknown outputs | 0 | 0 of 3,600 sampled bits | FSM, Icarus | | met |
+| flow, routing and antenna violations | 0 | 0 | FSM, OpenROAD | | met |
+| flow, worst slack at the slow and fast corners | at least 0 ns | 0.286 ns and 0.119 ns (hold) | FSM, OpenROAD | | met |
+| core layout (signoff/core.toml) | DRC clean, LVS match | 0 errors, match, 13,324 µm² | drawn core | | met |
 
-The verdict of that run is SIGNOFF OPEN, because the model, the FSM bench, the reset test and the logic flow are not built yet and stand in signoff/pending with the PSRR stretch miss and the two planted faults that belong to them. signoff/core.toml, the drawn core on its own, ends with SIGNOFF PASS.
+The verdict of that run is SIGNOFF OPEN: every check passed except two rows, which stand in signoff/pending with their figures and reasons. They are the PSRR stretch row, and the model's agreement with the transistors at tt, missed by 0.2% after three recorded attempts. The four planted faults were all caught. signoff/core.toml, the drawn core on its own, ends with SIGNOFF PASS.
 
 ## Use
 
