@@ -190,7 +190,7 @@ The noise figures are .noise estimates of a circuit that is clocked only during 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 08:41 to 08:52 (``make crossings SWEEP_JOBS=8``, 11.5 minutes on 8 cores, schematic blocks with the extracted core) met every binding row and every headroom row at every crossing. The closest were the phase margin (61.2° at ff_0c_1v14_bcs), the noise (0.336 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs) and the headroom of M7 at VOUT = 0.45 V (53.0 mV at ff_0c_1v14_bcs). The PSRR stretch row missed at every crossing, as at the four corners.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 12:06 to 12:16 (``make crossings SWEEP_JOBS=8``, 10 minutes on 8 cores and 77 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 11:50) met every binding row and every headroom row at every crossing. The closest were the phase margin (59.7° at ff_0c_1v14_bcs), the noise (0.340 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C and M7 at VOUT = 0.45 V (59.6 mV at ff_85c_1v14_bcs and ff_85c_1v14_wcs, 60.5 mV at ss_0c_1v14_bcs) and the settling (47.5 ns at ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.769 mV at ff_85c_1v14_wcs, codes 30 to 36, recovery after DONE at most 29.1 ns). The PSRR stretch row missed at every crossing (28.8 dB to 32.6 dB), as at the four corners.
 
 .. include:: crossings.rst.inc
 
