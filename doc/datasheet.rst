@@ -134,9 +134,9 @@ DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN aga
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (slow_hot, sign-off run) and 28.9 ns at the crossings (``make crossings``), both with the extracted core.
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.1 ns (fast_cold, sign-off run of 11:50) and 29.1 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 12:16), both with the extracted core.
 
-A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.40 mV to 0.61 mV over the corners and crossings (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration is negative in most samples (by about 0.6 of a step on average). This term is part of the offset budget and is not removed.
+A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.41 mV to 0.60 mV over the corners and crossings (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off, crossing and mismatch runs of 2026-12-25 (by 0.62 to 0.71 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
 The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.9 mV at slow_hot in the sign-off run).
 
@@ -197,7 +197,7 @@ Each block's shortest bench was run once at the crossings that the specification
 Calibration over mismatch
 -------------------------
 
-The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 finished at 08:05 (``make mismatch``, schematic blocks with the extracted core) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.691 mV at slow_hot, against up to 2.92 mV before trim, and the codes ran from 30 to 39. Every residual was negative (offset_lsb −1.30 to −0.03 of a step), which is the decision bias of the trim procedure.
+The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 12:17 to 12:36 (``make mismatch SWEEP_JOBS=8``, 19 minutes on 8 cores and 144 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 11:50) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.689 mV at slow_hot (mean 0.26 mV to 0.38 mV over the corners), against up to 2.43 mV before trim, and the codes ran from 26 to 37. Every residual was negative (offset_lsb −1.28 to −0.04 of a step, mean −0.62 to −0.71 at each corner), which is the decision bias of the trim procedure.
 
 .. include:: mismatch.rst.inc
 
@@ -316,6 +316,6 @@ Each bench's CPU time at tt with nominal devices and the extracted core, measure
    * - core_openloop (signoff/core.toml)
      - 13.3 s
 
-``make layout`` takes 3.6 s. The sign-off run of signoff/majortrim.toml at 09:04 took 9 minutes 44 seconds on 8 cores (60.5 CPU-minutes), and that of signoff/core.toml about 40 seconds.
+``make layout`` takes 3.6 s. The sign-off run of 2026-12-25 11:50 (``make signoff``, both configurations, the model, the logic, the flow and the four planted faults included) took 17.5 minutes on 8 cores and 97.8 CPU-minutes.
 
-Not made yet: the FSM bench, the Icarus reset test and the OpenROAD flow of the FSM, with the planted logic fault that belongs to them. These stand in signoff/pending. No overload bench exists, no corner with the sf or fs process was run, and noise was estimated only with VOUT at VCM.
+Not made: no bench drives the closed loop into overload from its input in normal operation, no corner with the sf or fs process was run, and the noise was estimated only with VOUT at VCM. The model's agreement with the transistors at tt is missed (15.2% against 15%) and stands in signoff/pending with the PSRR stretch row.
