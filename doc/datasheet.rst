@@ -23,7 +23,7 @@ The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µ
                       +---------------+                    +--------+        |
                             DONE                          IBIAS 10 uA        +---> DET
 
-The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-25 11:50 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
+The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-25 12:48 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
 
 Pins
 ----
@@ -134,7 +134,7 @@ DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN aga
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.1 ns (fast_cold, sign-off run of 11:50) and 29.1 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 12:16), both with the extracted core.
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.1 ns (fast_cold, sign-off run of 12:48) and 29.1 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 12:16), both with the extracted core.
 
 A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.41 mV to 0.60 mV over the corners and crossings (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off, crossing and mismatch runs of 2026-12-25 (by 0.62 to 0.71 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
@@ -187,17 +187,29 @@ The noise figures are .noise estimates of a circuit that is clocked only during 
 
    VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``).
 
+.. figure:: settle_tt.png
+
+   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-25 12:48; plot by ``make plots``, scripts/plot_curves.tcl).
+
+.. figure:: loop_tt.png
+
+   Loop gain and phase at β = 1/3 at tt, extracted core, from the loop bench (sign-off run of 2026-12-25 12:48; plot by ``make plots``).
+
+.. figure:: noise_tt.png
+
+   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, extracted core, from the noise bench (sign-off run of 2026-12-25 12:48; plot by ``make plots``).
+
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 12:06 to 12:16 (``make crossings SWEEP_JOBS=8``, 10 minutes on 8 cores and 77 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 11:50) met every binding row and every headroom row at every crossing. The closest were the phase margin (59.7° at ff_0c_1v14_bcs), the noise (0.340 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C and M7 at VOUT = 0.45 V (59.6 mV at ff_85c_1v14_bcs and ff_85c_1v14_wcs, 60.5 mV at ss_0c_1v14_bcs) and the settling (47.5 ns at ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.769 mV at ff_85c_1v14_wcs, codes 30 to 36, recovery after DONE at most 29.1 ns). The PSRR stretch row missed at every crossing (28.8 dB to 32.6 dB), as at the four corners.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 12:06 to 12:16 (``make crossings SWEEP_JOBS=8``, 10 minutes on 8 cores and 77 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 12:48) met every binding row and every headroom row at every crossing. The closest were the phase margin (59.7° at ff_0c_1v14_bcs), the noise (0.340 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C and M7 at VOUT = 0.45 V (59.6 mV at ff_85c_1v14_bcs and ff_85c_1v14_wcs, 60.5 mV at ss_0c_1v14_bcs) and the settling (47.5 ns at ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.769 mV at ff_85c_1v14_wcs, codes 30 to 36, recovery after DONE at most 29.1 ns). The PSRR stretch row missed at every crossing (28.8 dB to 32.6 dB), as at the four corners.
 
 .. include:: crossings.rst.inc
 
 Calibration over mismatch
 -------------------------
 
-The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 12:17 to 12:36 (``make mismatch SWEEP_JOBS=8``, 19 minutes on 8 cores and 144 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 11:50) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.689 mV at slow_hot (mean 0.26 mV to 0.38 mV over the corners), against up to 2.43 mV before trim, and the codes ran from 26 to 37. Every residual was negative (offset_lsb −1.28 to −0.04 of a step, mean −0.62 to −0.71 at each corner), which is the decision bias of the trim procedure.
+The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 12:17 to 12:36 (``make mismatch SWEEP_JOBS=8``, 19 minutes on 8 cores and 144 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 12:48) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.689 mV at slow_hot (mean 0.26 mV to 0.38 mV over the corners), against up to 2.43 mV before trim, and the codes ran from 26 to 37. Every residual was negative (offset_lsb −1.28 to −0.04 of a step, mean −0.62 to −0.71 at each corner), which is the decision bias of the trim procedure.
 
 .. include:: mismatch.rst.inc
 
@@ -290,7 +302,7 @@ Metal2 and Metal5 have no space beside a wide line over a run above 1 µm, and T
 Runs made and not made
 ----------------------
 
-Each bench's CPU time at tt with nominal devices and the extracted core, measured on 2026-12-25 by ``signoff sim signoff/majortrim.toml BENCH --corner tt --samples 0`` under ``time`` (user plus system, one ngspice thread):
+Each bench's CPU time at tt with nominal devices and the extracted core, measured on 2026-12-25 right after the sign-off run of 12:48 by ``signoff sim signoff/majortrim.toml BENCH --corner tt --samples 0`` (the command benches fsm, reset and flow without a corner) under GNU time, as user plus system time of signoff and its children, with one ngspice thread a run and the twelve runs started together on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -298,24 +310,30 @@ Each bench's CPU time at tt with nominal devices and the extracted core, measure
    * - bench
      - CPU time
    * - openloop
-     - 13.7 s
+     - 11.4 s
    * - loop
-     - 9.7 s
+     - 6.4 s
    * - settle
-     - 107.8 s
+     - 87.2 s
    * - noise
-     - 4.9 s
-   * - psrr
      - 4.8 s
+   * - psrr
+     - 4.3 s
    * - cal
-     - 60.3 s
+     - 46.1 s
    * - whole
-     - 150.5 s
+     - 117.4 s
    * - model (command bench, with signoff's set-up)
-     - 158.7 s
+     - 96.9 s
+   * - fsm (no corner)
+     - 15.4 s
+   * - reset (no corner)
+     - 0.7 s
+   * - flow (no corner, the whole OpenROAD flow)
+     - 55.9 s
    * - core_openloop (signoff/core.toml)
-     - 13.3 s
+     - 10.8 s
 
-``make layout`` takes 3.6 s. The sign-off run of 2026-12-25 11:50 (``make signoff``, both configurations, the model, the logic, the flow and the four planted faults included) took 17.5 minutes on 8 cores and 97.8 CPU-minutes.
+``make layout`` takes 3.6 s. The sign-off run of 2026-12-25 12:48 (``make signoff``, both configurations, the model, the logic, the flow and the four planted faults included) took 12.3 minutes on 8 cores and 65 CPU-minutes (user plus system), and gave the same figures as the run of 12:48 before it.
 
 Not made: no bench drives the closed loop into overload from its input in normal operation, no corner with the sf or fs process was run, and the noise was estimated only with VOUT at VCM. The model's agreement with the transistors at tt is missed (15.2% against 15%) and stands in signoff/pending with the PSRR stretch row.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), and the resized and drawn core was read again the same way (R17 to R22). Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
+The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), and the model was compared with the transistors (R23). Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, and the crossing figures from ``make crossings`` of the same day on the same netlists. "Not yet run" means that the test or the part it needs does not exist yet, and the part stands in signoff/pending.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 12:48 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 12:16 and the mismatch figures from ``make mismatch`` of 12:36, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet, and the part stands in signoff/pending.
 
 Findings
 --------
@@ -21,17 +21,17 @@ Findings
      - serious
      - With β = 1/3 and 2.2 pF of load, the wide M6 that the balance condition asks for makes C1 large, so p2 is only 1.4 to 1.8 β·GB and the phase margin falls to 48° at tt and fast_cold. A short M6 cannot also give a 30 dB second stage.
      - I6 = I7 = 250 µA, M6 at L = 0.8 µm, RZ in rppd (9 squares), CC's bottom plate on VOUT, and the gain from a cascoded NMOS sink (M7C) instead of the input cascodes of the first cut (see R12).
-     - loop at every corner (run: 60.6° worst, at fast_cold, extracted) and at every crossing (run: 61.2° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 93 MHz to 142 MHz, extracted).
+     - loop at every corner (run: 59.1° worst, at fast_cold, extracted) and at every crossing (run: 59.7° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 89 MHz to 138 MHz at the corners, extracted).
    * - R2
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
-     - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches (loop and LVS so far).
-     - CPU time of every bench at tt with the extracted core (run: cal 60 s, whole 151 s, settle 108 s, the others under 15 s each). The sign-off run took 9 minutes 44 seconds on 8 cores (run). The whole of CI on a fresh clone is timed in the closing note of the issue that drew the core.
+     - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches: loop, the FSM bench, the model bench and LVS.
+     - CPU time of every bench at tt with the extracted core (run: whole 117 s, model 97 s, settle 87 s, flow 56 s, cal 46 s, fsm 15 s, the others under 12 s each). The sign-off run of 12:48 took 12.3 minutes on 8 cores and 65 CPU-minutes for both configurations, model, logic, flow and the four faults included (run). The whole of CI on a fresh clone is timed in the closing note of the issue that built the model.
    * - R3
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.
      - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units on their own gate line VBD. See R20 for how the half-step unit and the decision bias combine.
-     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.669 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.691 mV at slow_hot). FSM bench over a swept offset: not yet run.
+     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.593 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.689 mV at slow_hot, 2.43 mV at most before trim). FSM bench over a swept offset (run: 0 failures of 24,353 checks, the final code against the rounded ideal code for 376 offsets among them).
    * - R4
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
@@ -41,22 +41,22 @@ Findings
      - serious
      - The DAC unit is fixed by IBIAS while gm1 rises at cold, so at fast_cold the trim range shrinks below the ±12 mV that the model sweep asks for.
      - Range sized for at least ±10 mV at VIN at the corner with the smallest step, and the model sweeps ±10 mV.
-     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.40 mV to −0.55 mV at the corners, −0.40 mV to −0.61 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench that prints cal_residual_mv: not yet run.
+     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.41 mV to −0.55 mV at the corners, −0.41 mV to −0.60 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench sweeps the offset over ±10 mV and prints cal_residual_mv (run: 0.425 mV to 0.639 mV over the four corners, worst at slow_hot, model with the FSM).
    * - R6
      - serious
      - EN on a clock edge leaves the synchroniser's choice to buffer delays, so the worst phase is never simulated and a late DONE can hide.
      - Edge table with DONE on the 9th edge, EN 30 ns after the buffered clock edge at 1 µs in cal and whole.
-     - cal prints done_us at every corner and sample (run: 17.97 µs, at least 17.9 µs). FSM bench with EN on an edge, 1 ns after and mid-period: not yet run.
+     - cal prints done_us at every corner and sample (run: 17.97 µs). FSM bench with EN on an edge (sampled and missed), 1 ns after and mid-period (run: 0 failures of 24,353 checks).
    * - R7
      - minor
      - d_cosim hands the first RST_N value to Verilator before its first evaluation, so a reset that starts low may never fire.
      - RST_N starts high and is pulsed low from 10 ns to 0.3 µs with the clock running. IDLE is encoded as zero.
-     - cal prints code_before (run: 32, that is 100000, in every sample at every corner). Icarus reset test: not yet run.
+     - cal prints code_before (run: 32, that is 100000, in every sample at every corner). Icarus reset test (run: 0 unknown of 3,600 sampled output bits).
    * - R8
      - minor
      - At slow_hot the drain noise of M7 with the bias diode and the always-on GP switch bring the output noise near 0.37 mV.
      - cap_cmim decoupling on VBN behind an rppd, both terms in the noise budget.
-     - noise prints the share of each group (resistors, switches, bias, load, core) at every corner (run: 0.342 mV worst, at slow_cold, extracted).
+     - noise prints the share of each group (resistors, switches, bias, load, core) at every corner (run: 0.345 mV worst, at slow_cold, extracted).
    * - R9
      - minor
      - M3 and M4 carry (I5 + IDAC)/2, so a balance condition sized on I5/2 leaves a systematic offset, and one input device at 60 µA while slewing drops the tail node.
@@ -66,7 +66,7 @@ Findings
      - minor
      - The FSM bench checks the sign of DET against the trim only on the model, so a reversed DAC or detector in the core passes it.
      - The model bench measures the DAC step and its sign on the core.
-     - cal prints dac_step_mv with its sign (run: negative at every corner and crossing, as the design intends). trim_sign of the model and the planted fault that swaps the steering polarity: not yet run, neither is built.
+     - cal prints dac_step_mv with its sign (run: negative at every corner and crossing, as the design intends). The model bench prints trim_sign from the core's own DAC step (run: −1 at every corner), and the planted fault trim_polarity, which swaps the steering in the core's schematic and layout script alike, is caught on the model's calibration sweep (run).
    * - S1
      - serious
      - The specification binds the amplifier rows on the extracted core, but the configuration that held them judged schematics. Layout capacitance on O1 and GN could take the phase margin below 55° while every row still passes.
@@ -76,22 +76,22 @@ Findings
      - serious
      - Noise at slow transistors with best-case passives: 0.396 mV and 0.390 mV on the first cut, a 1% margin against 0.4 mV.
      - First stage at 90 µA with the pair at 108 µm/1.2 µm, RIN and RF lowered to 4 kΩ and 8 kΩ, CC 1.5 pF. The target is 0.38 mV (5% margin) at every corner and crossing.
-     - noise at the four corners (run: 0.308, 0.342, 0.336 and 0.295 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.336 mV worst, at ss_0c_1v14_bcs, and 0.335 mV at ss_85c_1v14_bcs).
+     - noise at the four corners (run: 0.311, 0.345, 0.338 and 0.299 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.340 mV worst, at ss_0c_1v14_bcs, and 0.338 mV at ss_85c_1v14_bcs).
    * - R12
      - serious
      - First-stage stack at 1.14 V and 85 °C: the input cascode M1C in triode, and only 14 mV to 20 mV of margin for M1 and M2.
      - Analysis showed that the cascoded stack cannot fit at 1.14 V with VCM at 0.65 V (design failures, "Input cascodes in triode at 85 °C"). The input cascodes are gone, the pair runs at L = 1.2 µm, and the gain comes from a cascoded NMOS sink M7C in the second stage, whose gate VBC is a diode fed by a copy of the load current.
-     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 58.7 mV worst, M7C at VOUT = 0.45 V at slow_hot, extracted; 53.0 mV worst, M7 at VOUT = 0.45 V at ff_0c_1v14_bcs, at the crossings). psrr prints psrr_1khz_db (run: 64.5 dB worst, at slow_hot).
+     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 63.0 mV worst, M7 at VOUT = 0.45 V at slow_cold, extracted; 59.6 mV worst, M7C at VOUT = 0.45 V at ff_85c_1v14_bcs and ff_85c_1v14_wcs, at the crossings). psrr prints psrr_1khz_db (run: 64.9 dB worst, at slow_hot; 63.3 dB at ss_85c_1v14_bcs).
    * - R13
      - minor
      - PRESET leaves VOUT at VDD − VSG6 while the detector's threshold moves about half as much with VDD, so the decision is biased and the search does not round.
      - Carried as a named term of the offset budget (about 0.6 of a DAC step), not removed. The datasheet states it.
-     - cal prints offset_lsb beside offset_mv (run: −1.21 to −0.03 steps over the sign-off samples; −1.30 to −0.03 over the 160 samples of ``make mismatch``, and the offset row holds with 0.691 mV worst).
+     - cal prints offset_lsb beside offset_mv (run: −1.08 to −0.21 steps over the sign-off samples, −1.35 to −0.15 at the crossings; −1.28 to −0.04 over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.25 mV to 0.39 mV at VIN) and carries it into the calibration sweep.
    * - R14
      - minor
      - EN falling during the last two decisions does not abort the search, because the synchroniser delays it by two edges.
-     - Behaviour kept; the EN-to-abort latency is to be stated in the datasheet and tested.
-     - FSM bench with EN falling at each of the last three decision edges: not yet run.
+     - Behaviour kept; the EN-to-abort latency is stated in the datasheet's trim procedure.
+     - FSM bench with EN falling at each of the last three decision edges, against the stated latency (run: 0 failures of 24,353 checks).
    * - R15
      - serious
      - ``make sim`` on a fresh clone with an empty HOME failed at its plot, because gnuplot was missing.
@@ -106,17 +106,17 @@ Findings
      - minor
      - The gain row is read at VOUT = VCM only. At the ends of the output range M6 (at 0.85 V) or M7 and M7C (at 0.45 V) come closest to triode and the gain drops, unseen.
      - openloop also prints the gain at VOUT = 0.45 V and 0.85 V, held by the project's own rows at 60 dB.
-     - run: a0_high_db 60.9 dB worst, at slow_hot, extracted; 60.8 dB worst, at ss_85c_1v14_bcs, at the crossings. The margin over the project's 60 dB is thin (1.5%); the specification's gain row, read at VCM, keeps 9.8%.
+     - run: a0_high_db 60.9 dB worst, at slow_hot, extracted; 60.8 dB worst, at ss_85c_1v14_bcs, at the crossings. The margin over the project's 60 dB is thin (1.4%); the specification's gain row, read at VCM, keeps 9.8% (65.9 dB at slow_hot, 65.9 dB at ss_85c_1v14_bcs).
    * - R18
      - serious
      - M7C at VOUT = 0.45 V: the cascoded sink needs VDSAT7 + VDSAT7C below 0.45 V at slow_hot, so the low end of the output range can push M7C into triode.
      - M7C 500 µm/1 µm and M7 at L = 2 µm for small VDSAT, VBC from a diode sized for about 60 mV of margin on each.
-     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 58.7 mV worst, at slow_hot, extracted; 55.1 mV worst for M7C, at ss_85c_1v14_bcs, and 53.0 mV for M7, at ff_0c_1v14_bcs at the crossings).
+     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 63.4 mV for M7C at slow_hot and 63.0 mV for M7 at slow_cold, extracted; 59.6 mV for M7C at ff_85c_1v14_bcs and ff_85c_1v14_wcs, and 60.5 mV for M7 at ss_0c_1v14_bcs, at the crossings).
    * - R19
      - minor
      - The DAC step is smallest at slow_cold, where gm1 is largest for the unit current, so the trim range is narrowest there rather than at fast_cold as R5 assumed.
      - None needed: the range stays far above the offset that mismatch gives.
-     - dac_step_mv at every corner and crossing (run, see R5); offset_before_mv over the 160 samples of ``make mismatch`` (run: at most 2.92 mV, codes 30 to 39).
+     - dac_step_mv at every corner and crossing (run, see R5); offset_before_mv over the 160 samples of ``make mismatch`` (run: at most 2.43 mV, codes 26 to 37).
    * - R20
      - minor
      - The decision bias of R13 points the same way as the half-step unit's shift, so the two add instead of the half-step unit making the search round: every residual in ``make mismatch`` is negative.
@@ -126,12 +126,17 @@ Findings
      - minor
      - While CAL is high VOUT is driven to a rail and the cascode sink's gate VBC, fed by a diode, is pulled with it; after DONE the output must recover before it is sampled.
      - None built. The datasheet asks for 1 µs after DONE before the first sample.
-     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.5 ns at slow_hot, and 28.9 ns at the crossings, worst). An overload of the closed loop by the input in normal operation: not yet run, no bench exists.
+     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.1 ns at fast_cold, and 29.1 ns at ff_85c_1v14_wcs at the crossings, worst). An overload of the closed loop by the input in normal operation: not yet run, no bench exists.
    * - R22
      - minor
      - The balance condition S6/S4 = 2·S7/S5 is not held: the netlist gives S6/S4 = 5.14 against 2·S7/S5 = 5.56, so a systematic offset remains.
      - None needed: the trim removes it, and the mirror is sized for noise and headroom (see Deviations).
-     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 0.632 mV worst before trim, at fast_cold).
+     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.485 mV worst before trim, at fast_cold).
+   * - R23
+     - minor
+     - The two-pole model settles the settle step in 37.5 ns where the extracted core takes 32.6 ns at tt (15.2%, against the specification's 15%). The core's step overshoots and then undershoots with a tail of about 6 ns, which the step computed from the measured loop gain reproduces and no two-pole or three-pole fit of it does, so the model's settling time is decided by a small undershoot at the edge of the band.
+     - None yet, after three recorded attempts (23.5%, 14.5% and 15.2%; design failures, "Model settling 15.2% slower than the transistors at tt"). A measured doublet in the model, with its own ports, is the next step.
+     - model bench at every corner (run: 15.2%, 13.4%, 11.5% and 3.2% at tt, slow_cold, slow_hot and fast_cold); the row stands in signoff/pending.
 
 Deviations from the architecture
 --------------------------------
