@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
+source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
 # the datasheet's curves from one corner of a sign-off run: the settle step, the loop gain and
 # the output noise density, each a small png beside its gnuplot script in build/plots
@@ -9,16 +10,6 @@ proc write_table {path rows} {
         puts $channel $row
     }
     close $channel
-}
-
-proc plot {script png body} {
-    set channel [open $script w]
-    puts $channel "set terminal pngcairo size 640,400 font \"Sans,9\"\nset output \"$png\"\nset grid\n$body"
-    close $channel
-    if {[catch {exec gnuplot $script} message]} {
-        record::fail "gnuplot failed on $script: $message"
-    }
-    record::emit png $png %s
 }
 
 record::run plot_curves {
@@ -41,8 +32,9 @@ record::run plot_curves {
         }
     }
     write_table [file join $work settle_$corner.txt] $rows
-    plot [file join $work settle_$corner.gp] [file join $out settle_$corner.png] [string map \
+    gnuplot_png [file join $work settle_$corner.gp] [file join $out settle_$corner.png] [string map \
         [list @TABLE@ [file join $work settle_$corner.txt] @STAMP@ $stamp] {
+set grid
 set xrange [-50:1000]
 set xlabel "time after the input step (ns)"
 set ylabel "VOUT (V)"
@@ -58,8 +50,9 @@ plot "@TABLE@" using 1:2 with lines lw 1.5 lc rgb "#1f4e99" notitle
         lappend rows [format "%.6g %.6g %.6g" $frequency $gain $phase]
     }
     write_table [file join $work loop_$corner.txt] $rows
-    plot [file join $work loop_$corner.gp] [file join $out loop_$corner.png] [string map \
+    gnuplot_png [file join $work loop_$corner.gp] [file join $out loop_$corner.png] [string map \
         [list @TABLE@ [file join $work loop_$corner.txt] @STAMP@ $stamp] {
+set grid
 set multiplot layout 2,1 title "loop gain at beta = 1/3, extracted core (@STAMP@)"
 set logscale x
 set xrange [1e3:1e10]
@@ -81,8 +74,9 @@ unset multiplot
         lappend rows [format "%.6g %.6g" $frequency [expr {1e9 * $density}]]
     }
     write_table [file join $work noise_$corner.txt] $rows
-    plot [file join $work noise_$corner.gp] [file join $out noise_$corner.png] [string map \
+    gnuplot_png [file join $work noise_$corner.gp] [file join $out noise_$corner.png] [string map \
         [list @TABLE@ [file join $work noise_$corner.txt] @STAMP@ $stamp] {
+set grid
 set logscale xy
 set xrange [1e3:1e9]
 set format x "10^{%L}"

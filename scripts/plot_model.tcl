@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
+source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
 record::run plot_model {
     set options [record::options $argv {width 640 height 420 start 100e-9 span 100e-9} {transistors model png}]
@@ -35,11 +36,7 @@ record::run plot_model {
 
     # output above, error against the 0.1% band below
     set script [file rootname [dict get $options png]].gp
-    set channel [open $script w]
-    puts $channel [string map [list @PNG@ [dict get $options png] @TABLE@ $table \
-        @WIDTH@ [dict get $options width] @HEIGHT@ [dict get $options height]] {
-set terminal pngcairo size @WIDTH@,@HEIGHT@ font "Sans,9"
-set output "@PNG@"
+    gnuplot_png $script [dict get $options png] [string map [list @TABLE@ $table] {
 set multiplot layout 2,1
 set grid
 set key bottom right
@@ -57,10 +54,5 @@ plot "@TABLE@" using 1:3 with lines lw 1.5 lc rgb "#1f4e99" notitle, \
      "@TABLE@" using 1:5 with lines lw 1.5 dt 2 lc rgb "#a03020" notitle, \
      0.1 with lines lc rgb "#808080" notitle, -0.1 with lines lc rgb "#808080" notitle
 unset multiplot
-}]
-    close $channel
-    if {[catch {exec gnuplot $script} message]} {
-        record::fail "gnuplot failed: $message"
-    }
-    record::emit png [dict get $options png] %s
+}] [dict get $options width],[dict get $options height]
 }

@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
+source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
 record::run plot_whole {
     set options [record::options $argv {width 640 height 420} {file vdd png}]
@@ -35,11 +36,7 @@ record::run plot_whole {
 
     # two panels sharing the time axis
     set script [file rootname [dict get $options png]].gp
-    set channel [open $script w]
-    puts $channel [string map [list @PNG@ [dict get $options png] @TABLE@ $table \
-        @WIDTH@ [dict get $options width] @HEIGHT@ [dict get $options height]] {
-set terminal pngcairo size @WIDTH@,@HEIGHT@ font "Sans,9"
-set output "@PNG@"
+    gnuplot_png $script [dict get $options png] [string map [list @TABLE@ $table] {
 set multiplot layout 2,1
 set grid
 set xrange [0:*]
@@ -55,10 +52,5 @@ set yrange [-2:65]
 set ytics 0,16,64
 plot "@TABLE@" using 1:3 with steps lw 1.5 lc rgb "#a03020" notitle
 unset multiplot
-}]
-    close $channel
-    if {[catch {exec gnuplot $script} message]} {
-        record::fail "gnuplot failed: $message"
-    }
-    record::emit png [dict get $options png] %s
+}] [dict get $options width],[dict get $options height]
 }

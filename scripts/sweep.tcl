@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
+source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
 # configuration files, in the plain subset of TOML that signoff/ and sweeps/ use
 
@@ -506,10 +507,9 @@ proc histogram {options tables found date} {
     writeText [file join $work after.txt] "[bins $after 0.05]\n"
     set script [file join $work mismatch_hist.gp]
     set tallest [tcl::mathfunc::max {*}[lmap line [split "[bins $before 0.25]\n[bins $after 0.05]" \n] {lindex $line 1}]]
-    writeText $script [string map [list @PNG@ $png @WORK@ $work @COUNT@ [llength $after] \
+    gnuplot_png $script $png [string map [list @WORK@ $work @COUNT@ [llength $after] \
         @YSTEP@ [expr {max(1, int(ceil($tallest / 5.0)))}] \
-        @NOTE@ "[dict get $options command], run of $date"] {set terminal pngcairo size 640,400 font "Sans,9"
-set output "@PNG@"
+        @NOTE@ "[dict get $options command], run of $date"] {
 set multiplot layout 2,1
 set style fill solid 0.6 border -1
 set grid ytics
@@ -531,10 +531,6 @@ set label 2 "@NOTE@" at screen 0.99, screen 0.025 right font "Sans,7" tc rgb "#6
 plot "@WORK@/after.txt" using 1:2 with boxes lc rgb "#1f4e99" notitle
 unset multiplot
 }]
-    if {[catch {exec gnuplot $script} message]} {
-        record::fail "gnuplot failed: $message"
-    }
-    record::emit png $png %s
 }
 
 record::run sweep {
