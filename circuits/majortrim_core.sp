@@ -19,11 +19,13 @@ XM4 O1 D1 VDD VDD sg13_lv_pmos w=70u l=0.8u ng=14
 
 * output cascode bias
 * half the load current (35u against 70u) into a short diode near strong inversion, whose vgs falls
-* with temperature as fast as vgs7c plus vdsat7 do, so m7 and m7c both keep 60 mV over vdsat at
-* vout = 0.45 V from 0 C to 85 C. the output step kicks vbc through m7c's gate capacitance, and at
+* with temperature as fast as vgs7c plus vdsat7 do, so m7 and m7c both keep about 60 mV over vdsat
+* at vout = 0.45 V from 0 C to 85 C. the output step kicks vbc through m7c's gate capacitance, and at
 * an eighth of the load current the diode took 18 ns to pull it back, which held vout 0.1% off
-* until 41 ns at tt. four times the current cuts that time about fourfold.
+* until 41 ns at tt; at half the load current the step settles in 32.6 ns there.
 XMXP VBC D1 VDD VDD sg13_lv_pmos w=35u l=0.8u ng=8
+* mxn's width sets vbc: narrower starves m7c and wider starves m7 at vout = 0.45 V; 2.2u and 2.3u were
+* tried on the extraction (design failures, "Model settling 23.5% faster than the transistors at tt")
 XMXN VBC VBC VSS VSS sg13_lv_nmos w=2.25u l=0.8u
 
 * tail, 90 uA for slew rate, 9:1 from the bias diode
