@@ -1,8 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
 source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
-# configuration files, in the plain subset of TOML that signoff/ and sweeps/ use
-
 proc readText {path} {
     if {![file isfile $path]} {
         record::fail "no file $path"
@@ -21,223 +19,108 @@ proc writeText {path text} {
     close $channel
 }
 
-proc tomlValue {path lineNumber text} {
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inner]} {
-        return [string map {\\\" \" \\\\ \\} $inner]
+# corners and rows of a sweep
+
+proc keyValue {where text} {
+    regsub {\s*#[^"\]]*$} $text "" text
+    if {[regexp {^"([^"\\]*)"$} $text -> word]} {
+        return $word
     }
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        set items {}
-        foreach item [split $inner ,] {
-            set item [string trim $item]
-            if {$item eq ""} {
-                continue
-            }
-            if {![regexp {^"([^"\\]*)"$} $item -> word]} {
-                record::fail "$path: line $lineNumber: only lists of plain strings are read here"
-            }
-            lappend items $word
-        }
-        return $items
+    if {[regexp {^\[(\s*"[^"\\]*"\s*(?:,\s*"[^"\\]*"\s*)*,?\s*)?\]$} $text]} {
+        return [lmap {quoted word} [regexp -all -inline {"([^"\\]*)"} $text] {set word}]
     }
     if {$text in {true false}} {
         return $text
     }
-    return [record::number $text "$path: line $lineNumber"]
+    return [record::number $text $where]
 }
 
-# list of tables, each a dict of header and keys
-proc tomlTables {path} {
-    set tables {}
-    set current [dict create header "" keys {}]
+# Only these keys are read, one line each, and every other line is left to signoff, which has read
+# the whole file already. A multi-line value of one of them fails here rather than being misread.
+proc configuration {path} {
+    set wanted {
+        {[[corner]]} {name process temp vdd res cap}
+        {[[spec]]} {name figure min max stretch corners samples}
+    }
+    set entries {}
     set lineNumber 0
     foreach line [split [readText $path] \n] {
         incr lineNumber
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[?[\w.]+\]\]?$} $line]} {
-            lappend tables $current
-            set current [dict create header $line keys {}]
-        } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            dict set current keys $key [tomlValue $path $lineNumber $value]
-        } else {
-            record::fail "$path: line $lineNumber: '$line' is not read here"
-        }
-    }
-    lappend tables $current
-    return $tables
-}
-
-proc tablesOf {tables header} {
-    set found {}
-    foreach table $tables {
-        if {[dict get $table header] eq $header} {
-            lappend found [dict get $table keys]
-        }
-    }
-    return $found
-}
-
-proc named {tables header} {
-    set found [dict create]
-    foreach keys [tablesOf $tables $header] {
-        dict set found [dict get $keys name] $keys
-    }
-    return $found
-}
-
-proc includes {path} {
-    foreach table [tomlTables $path] {
-        if {[dict get $table header] eq "" && [dict exists $table keys include]} {
-            return [dict get $table keys include]
-        }
-    }
-    return {}
-}
-
-proc same {first second} {
-    if {[string is double -strict $first] && [string is double -strict $second]} {
-        return [expr {$first == $second}]
-    }
-    return [expr {$first eq $second}]
-}
-
-# rows of a configuration, with their bench, corners and samples
-
-proc rows {tables} {
-    set result {}
-    foreach keys [tablesOf $tables {[[spec]]}] {
-        set row [dict merge {min "" max "" unit "" stretch false corners {} samples 0} $keys]
-        if {[dict get $row corners] eq "" || [dict get $row samples] < 2} {
-            record::fail "row [dict get $row name] needs its corners and 2 or more samples"
-        }
-        dict set row bench [lindex [split [dict get $row figure] .] 0]
-        lappend result $row
-    }
-    if {$result eq ""} {
-        record::fail "the configuration has no \[\[spec\]\] row"
-    }
-    return $result
-}
-
-# copy of a sweep, checked against sign-off and shortened for a trial
-
-proc configure {options} {
-    set from [dict get $options from]
-    set text [readText $from]
-    set tables [tomlTables $from]
-
-    # the same cells, options and benches as sign-off, through the file that both include
-    set shared [lsearch -all -inline -not -glob [includes [dict get $options reference]] *.limits.toml]
-    if {$shared eq ""} {
-        record::fail "[dict get $options reference]: it includes no benches file beside its limits"
-    }
-    if {[includes $from] ne $shared} {
-        record::fail "$from: it must include $shared, as [dict get $options reference] does"
-    }
-
-    # the specification's corners and limits, never eased
-    set limits [tomlTables [dict get $options limits]]
-    set corners [named $tables {[[corner]]}]
-    dict for {name keys} [named $limits {[[corner]]}] {
-        if {[dict exists $corners $name]} {
-            set mine [dict get $corners $name]
-            foreach key [lsort -unique [concat [dict keys $keys] [dict keys $mine]]] {
-                if {![dict exists $keys $key] || ![dict exists $mine $key]
-                    || ![same [dict get $keys $key] [dict get $mine $key]]} {
-                    record::fail "$from: corner $name differs from the specification's in $key"
-                }
-            }
-        }
-    }
-    set mine [dict create]
-    foreach row [rows $tables] {
-        dict set mine [dict get $row name] $row
-    }
-    set benches [lsort -unique [lmap row [dict values $mine] {dict get $row bench}]]
-    foreach keys [tablesOf $limits {[[spec]]}] {
-        set limit [dict merge {min "" max "" unit "" stretch false} $keys]
-        set name [dict get $limit name]
-        if {[lindex [split [dict get $limit figure] .] 0] ni $benches} {
-            continue
-        }
-        if {![dict exists $mine $name]} {
-            record::fail "$from: the specification's row $name on a bench of this sweep is missing"
-        }
-        foreach key {figure min max unit stretch} {
-            if {![same [dict get $limit $key] [dict get $mine $name $key]]} {
-                record::fail "$from: row $name differs from the specification's in $key"
+        if {[string index $line 0] eq "\["} {
+            lappend entries [list $line {}]
+        } elseif {[llength $entries] && [regexp {^(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            lassign [lindex $entries end] header entry
+            if {[dict exists $wanted $header] && $key in [dict get $wanted $header]} {
+                dict set entry $key [keyValue "$path: line $lineNumber" $value]
+                lset entries end [list $header $entry]
             }
         }
     }
 
-    # trial: fewer corners or samples
-    set kept [dict keys $corners]
-    if {[dict get $options corners] ne ""} {
-        set kept [split [dict get $options corners] ,]
-        foreach name $kept {
-            if {![dict exists $corners $name]} {
-                record::fail "$from: no corner $name (corners: [join [dict keys $corners] {, }])"
+    set corners {}
+    set rows {}
+    foreach pair $entries {
+        lassign $pair header entry
+        if {$header eq {[[corner]]}} {
+            lappend corners $entry
+        } elseif {$header eq {[[spec]]}} {
+            set row [dict merge {name "" figure "" min "" max "" stretch false corners {} samples 0} $entry]
+            if {[dict get $row corners] eq "" || [dict get $row samples] < 2} {
+                record::fail "$path: row '[dict get $row name]' needs its corners and 2 or more samples"
             }
+            lappend rows $row
+        }
+    }
+    if {$rows eq ""} {
+        record::fail "$path: no \[\[spec\]\] row"
+    }
+    return [dict create corners $corners rows $rows]
+}
+
+# a trial of fewer corners or samples, as signoff sim ran it
+proc narrowed {sweep options} {
+    set names [lmap corner [dict get $sweep corners] {dict get $corner name}]
+    set kept [split [dict get $options corners] ,]
+    foreach name $kept {
+        if {$name ni $names} {
+            record::fail "no corner $name in [dict get $options config] (corners: [join $names {, }])"
         }
     }
     set samples [dict get $options samples]
     if {$samples ne "" && (![string is integer -strict $samples] || $samples < 2)} {
         record::fail "--samples takes a whole number of 2 or more"
     }
-
-    set output {}
-    set skip 0
-    foreach line [split $text \n] {
-        if {[regexp {^[\[#]} $line]} {
-            set skip 0
-        }
-        if {$line eq {[[corner]]}} {
-            set skip -1
-        }
-        if {$skip == -1 && [regexp {^name = "([^"]+)"$} $line -> name]} {
-            set skip [expr {$name ni $kept}]
-            if {!$skip} {
-                lappend output {[[corner]]}
-            }
-        }
-        if {$skip} {
-            continue
-        }
-        if {[regexp {^corners = (\[.*\])$} $line -> list]} {
-            set names [lmap name [tomlValue $from 0 $list] {expr {$name in $kept ? "\"$name\"" : [continue]}}]
-            set line "corners = \[[join $names {, }]\]"
-        } elseif {$samples ne "" && [regexp {^samples = \d+$} $line]} {
-            set line "samples = $samples"
-        }
-        lappend output $line
+    if {$kept ne ""} {
+        dict set sweep corners [lmap corner [dict get $sweep corners] {
+            expr {[dict get $corner name] in $kept ? $corner : [continue]}
+        }]
     }
-    writeText [dict get $options to] [join $output \n]
-    record::emit config [dict get $options to] %s
+    dict set sweep rows [lmap row [dict get $sweep rows] {
+        if {$kept ne ""} {
+            dict set row corners $kept
+        }
+        if {$samples ne ""} {
+            dict set row samples $samples
+        }
+        set row
+    }]
+    return $sweep
 }
 
 # figures that signoff left
 
-proc values {run tables} {
-    set report [file join $run report.json]
+proc values {run sweep} {
     set csv [file join $run spec values.csv]
-    if {![file isfile $report]} {
-        record::fail "no $report: signoff did not finish"
+    if {![file isfile $csv]} {
+        record::fail "no $csv: signoff did not finish"
     }
-    set json [readText $report]
-    if {![regexp {"not_run": \[([^\]]*)\]} $json -> notRun]} {
-        record::fail "$report: no not_run list"
-    }
-    if {[string match {*"spec"*} $notRun]} {
-        record::fail "$report: the spec group was not run"
-    }
-
     set lines [split [string trimright [readText $csv] \n] \n]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
         record::fail "$csv: unexpected header '[lindex $lines 0]'"
     }
     set found [dict create]
+    set units [dict create]
     set lineNumber 1
     foreach line [lrange $lines 1 end] {
         incr lineNumber
@@ -245,20 +128,29 @@ proc values {run tables} {
         if {[llength $fields] != 5 || [string first \" $line] >= 0} {
             record::fail "$csv: line $lineNumber: '$line' is not read here"
         }
-        lassign $fields name where value
+        lassign $fields name where value unit
         if {![regexp {^(\S+) sample (\d+)$} $where -> corner sample]} {
             record::fail "$csv: line $lineNumber: '$where' names no corner and sample"
         }
+        if {[dict exists $units $name] && [dict get $units $name] ne $unit} {
+            record::fail "$csv: line $lineNumber: row $name in $unit, and in [dict get $units $name] above"
+        }
+        dict set units $name $unit
         dict lappend found $name $corner $sample [record::number $value "$csv: line $lineNumber"]
     }
 
-    # every row at every corner and sample, or the sweep did not run
+    # every row at every corner and sample, and nothing else, or the run is not this sweep's
     set missing {}
-    foreach row [rows $tables] {
+    set rows [dict create]
+    foreach row [dict get $sweep rows] {
         set name [dict get $row name]
+        dict set rows $name 1
         set have [dict create]
         if {[dict exists $found $name]} {
             foreach {corner sample value} [dict get $found $name] {
+                if {$corner ni [dict get $row corners] || $sample > [dict get $row samples]} {
+                    record::fail "$csv: row $name has a value at $corner sample $sample, which the sweep does not run"
+                }
                 dict set have "$corner sample $sample" 1
             }
         }
@@ -270,10 +162,15 @@ proc values {run tables} {
             }
         }
     }
+    foreach name [dict keys $found] {
+        if {![dict exists $rows $name]} {
+            record::fail "$csv: row $name is not in the sweep"
+        }
+    }
     if {$missing ne ""} {
         record::fail "[llength $missing] values missing, the first is [lindex $missing 0] (see [file join $run spec])"
     }
-    return [dict create values $found date [clock format [file mtime $report] -format {%Y-%m-%d %H:%M}]]
+    return [dict create values $found units $units date [clock format [file mtime $csv] -format {%Y-%m-%d %H:%M}]]
 }
 
 # statistics
@@ -375,10 +272,10 @@ proc stamp {options date} {
 # crossings: every figure at every crossing
 
 proc crossings {options} {
-    set tables [tomlTables [dict get $options config]]
-    set run [values [dict get $options run] $tables]
+    set sweep [narrowed [configuration [dict get $options config]] $options]
+    set run [values [dict get $options run] $sweep]
     set found [dict get $run values]
-    set corners [tablesOf $tables {[[corner]]}]
+    set corners [dict get $sweep corners]
     set names [lmap corner $corners {dict get $corner name}]
 
     set legend {}
@@ -393,7 +290,7 @@ proc crossings {options} {
 
     set lines {}
     set counts {}
-    foreach row [rows $tables] {
+    foreach row [dict get $sweep rows] {
         set limited [expr {[limitText $row] ne ""}]
         set cells {}
         set missed 0
@@ -422,7 +319,7 @@ proc crossings {options} {
         if {$limited && [dict get $row stretch]} {
             append status " (stretch)"
         }
-        lappend lines [list [dict get $row figure] [dict get $row unit] [limitText $row] {*}$cells $status]
+        lappend lines [list [dict get $row figure] [dict get $run units [dict get $row name]] [limitText $row] {*}$cells $status]
     }
     set samples [lsort -unique $counts]
 
@@ -439,13 +336,13 @@ proc crossings {options} {
 # mismatch: statistics at each corner and a histogram of the offset
 
 proc mismatch {options} {
-    set tables [tomlTables [dict get $options config]]
-    set run [values [dict get $options run] $tables]
+    set sweep [narrowed [configuration [dict get $options config]] $options]
+    set run [values [dict get $options run] $sweep]
     set found [dict get $run values]
-    set names [lmap corner [tablesOf $tables {[[corner]]}] {dict get $corner name}]
+    set names [lmap corner [dict get $sweep corners] {dict get $corner name}]
 
     set lines {}
-    foreach row [rows $tables] {
+    foreach row [dict get $sweep rows] {
         foreach name $names {
             if {$name ni [dict get $row corners]} {
                 continue
@@ -456,7 +353,7 @@ proc mismatch {options} {
             if {[limitText $row] ne ""} {
                 set status [expr {[within $row $value] ? "met" : "missed"}]
             }
-            lappend lines [list [dict get $row figure] [dict get $row unit] $name [llength $list] \
+            lappend lines [list [dict get $row figure] [dict get $run units [dict get $row name]] $name [llength $list] \
                 [figureText $value] [figureText [mean $list]] [figureText [deviation $list]] [limitText $row] $status]
         }
     }
@@ -470,7 +367,7 @@ proc mismatch {options} {
     writeText $path $text
     record::emit table $path %s
 
-    histogram $options $tables $found [dict get $run date]
+    histogram $options [dict get $sweep rows] $found [dict get $run date]
 }
 
 proc bins {list width} {
@@ -485,10 +382,10 @@ proc bins {list width} {
     return [join $rows \n]
 }
 
-proc histogram {options tables found date} {
+proc histogram {options rows found date} {
     set before {}
     set after {}
-    foreach row [rows $tables] {
+    foreach row $rows {
         foreach {variable figure} {before cal.offset_before_mv after cal.offset_mv} {
             if {[dict get $row figure] eq $figure} {
                 foreach {corner sample value} [dict get $found [dict get $row name]] {
@@ -535,16 +432,8 @@ unset multiplot
 
 record::run sweep {
     set command [lindex $argv 0]
-    set arguments [lrange $argv 1 end]
-    switch -- $command {
-        config {
-            configure [record::options $arguments {corners "" samples ""} {from to reference limits}]
-        }
-        crossings - mismatch {
-            $command [record::options $arguments {doc doc work build/sweeps} {config run command}]
-        }
-        default {
-            record::fail "the first argument is config, crossings or mismatch"
-        }
+    if {$command ni {crossings mismatch}} {
+        record::fail "the first argument is crossings or mismatch"
     }
+    $command [record::options [lrange $argv 1 end] {doc doc work build/sweeps corners "" samples ""} {config run command}]
 }
