@@ -62,16 +62,23 @@ SWEEP_CORNERS  ?=
 SWEEP_SAMPLES  ?=
 SWEEP_COMMAND   = make $@$(if $(SWEEP_CORNERS), SWEEP_CORNERS=$(SWEEP_CORNERS))$(if $(SWEEP_SAMPLES), SWEEP_SAMPLES=$(SWEEP_SAMPLES))
 
+# a trial goes through signoff sim, the only command that takes fewer corners or samples than the
+# configuration, on the benches that the rows' figures name, and its tables stay in build/sweeps
+SWEEP_TRIAL     = $(SWEEP_CORNERS)$(SWEEP_SAMPLES)
+SWEEP_RUN       = $(if $(SWEEP_TRIAL),signoff sim sweeps/$@.toml \
+                  $$(sed -n 's/^figure = "\([^.]*\)\..*/\1/p' sweeps/$@.toml | sort -u) \
+                  $(if $(SWEEP_CORNERS),--corner $(SWEEP_CORNERS)) $(if $(SWEEP_SAMPLES),--samples $(SWEEP_SAMPLES)),\
+                  signoff run sweeps/$@.toml --only spec)
+
 # signoff fails the run on a missed row, which a sweep only reports, so its status is not used.
 # the table script fails instead unless every row has a value at every corner and sample.
 crossings mismatch: setup all
-	tclsh scripts/sweep.tcl config --from sweeps/$@.toml --to build/sweeps/$@.toml \
-	  --reference $(SIGNOFF_CONFIG) --limits signoff/majortrim.limits.toml \
-	  --corners "$(SWEEP_CORNERS)" --samples "$(SWEEP_SAMPLES)"
-	rm -f build/signoff/$@/report.json build/signoff/$@/spec/values.csv
-	signoff run build/sweeps/$@.toml --only spec -j $(SWEEP_JOBS) --out build/signoff/$@ 2>&1 | tee build/sweeps/$@.log
-	$(GNUPLOT_ENV) tclsh scripts/sweep.tcl $@ --config build/sweeps/$@.toml --run build/signoff/$@ \
-	  --command "$(SWEEP_COMMAND)"
+	rm -rf build/signoff/$@
+	@mkdir -p build/sweeps
+	$(SWEEP_RUN) -j $(SWEEP_JOBS) --out build/signoff/$@ 2>&1 | tee build/sweeps/$@.log
+	$(GNUPLOT_ENV) tclsh scripts/sweep.tcl $@ --config sweeps/$@.toml --run build/signoff/$@ \
+	  --corners "$(SWEEP_CORNERS)" --samples "$(SWEEP_SAMPLES)" --command "$(SWEEP_COMMAND)" \
+	  --doc $(if $(SWEEP_TRIAL),build/sweeps,doc)
 
 # the datasheet's tables from the last sign-off run of signoff/majortrim.toml
 tables:

@@ -67,8 +67,8 @@ Both targets first run `make setup`, which installs the Debian packages that the
 Longer runs, kept out of CI, whose results are recorded in the datasheet:
 
 ```
-make crossings  # openloop, loop, settle, noise, psrr and cal (8 samples) at the seven crossings of the ranges
-make mismatch   # cal with 40 fixed-seed samples at each of the four corners, with a histogram
+make crossings  # openloop, loop, settle, noise, psrr and cal (8 samples) at the seven crossings of the ranges, into doc/crossings.rst.inc
+make mismatch   # cal with 40 fixed-seed samples at each of the four corners, into doc/mismatch.rst.inc and doc/mismatch_hist.png
 make layout     # build/layout/majortrim_core.mag and .gds from layout/majortrim_core.tcl
 make layout-png # doc/majortrim_core_layout.png from the built GDS
 make flow       # the calibration FSM through the stock OpenROAD flow into build/flow, with its figures
@@ -76,6 +76,8 @@ make flow-png   # doc/majortrim_cal_flow.png from the routed FSM
 make plots      # the datasheet's settle, loop gain and noise curves at tt from the last sign-off run
 make model-plot # model bench at tt, then build/sim/model_tt.png, the model against the transistors for the settle step
 ```
+
+Each sweep is a plain signoff configuration in sweeps/, run by `signoff run sweeps/NAME.toml --only spec` into build/signoff/NAME on SWEEP_JOBS cores (2 unless given). scripts/sweep.tcl then writes the tables from that run's spec/values.csv. A missed row is only reported, but the tables are not written unless every row has a value at every corner and sample. A trial run with fewer corners or samples is set by SWEEP_CORNERS (names with commas between them) and SWEEP_SAMPLES, which go to `signoff sim`, and its tables are written to build/sweeps/ in place of doc/.
 
 ## Tools
 
