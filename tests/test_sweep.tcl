@@ -110,4 +110,76 @@ check_fails sweep.other_row [sweep crossings other "[string trimright $values \n
 check_fails sweep.unit [sweep crossings unit [string map {{65.5,dB} {65.5,mV}} $values]] {row dc_gain in dB, and in mV}
 check_fails sweep.usage [run_script $sweepScript plot] {crossings or mismatch}
 
+# the sweeps repeat the specification's corners, and its rows on their benches, key for key
+
+set root [file dirname [file dirname $sweepScript]]
+
+proc blocks {path header} {
+    set found [dict create]
+    set inside 0
+    set keys {}
+    foreach line [split "[readFile $path]\n\[end\]" \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                dict set found [dict get $keys name] $keys
+            }
+            set inside [expr {$line eq $header}]
+            set keys {}
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            dict set keys $key $value
+        }
+    }
+    return $found
+}
+
+proc same {first second} {
+    if {[string is double -strict $first] && [string is double -strict $second]} {
+        return [expr {$first == $second}]
+    }
+    return [expr {$first eq $second}]
+}
+
+proc differing {mine theirs keys} {
+    set wrong {}
+    foreach key $keys {
+        set one [expr {[dict exists $mine $key] ? [dict get $mine $key] : ""}]
+        set other [expr {[dict exists $theirs $key] ? [dict get $theirs $key] : ""}]
+        if {![same $one $other]} {
+            lappend wrong "$key $one against $other"
+        }
+    }
+    return $wrong
+}
+
+set limits [file join $root signoff majortrim.limits.toml]
+foreach name {crossings mismatch} {
+    set path [file join $root sweeps $name.toml]
+    set text [readFile $path]
+    check sweep.spec.$name.include [regexp -line {^include = "benches/benches.toml"$} $text] \
+        "$path does not include benches/benches.toml alone"
+
+    set corners [blocks $path {[[corner]]}]
+    dict for {corner keys} [blocks $limits {[[corner]]}] {
+        if {[dict exists $corners $corner]} {
+            set wrong [differing [dict get $corners $corner] $keys {process vdd temp res cap hbt}]
+            check sweep.spec.$name.corner.$corner [expr {$wrong eq ""}] [join $wrong ", "]
+        }
+    }
+
+    set rows [blocks $path {[[spec]]}]
+    set benches [lsort -unique [lmap keys [dict values $rows] {lindex [split [dict get $keys figure] .] 0}]]
+    dict for {row keys} [blocks $limits {[[spec]]}] {
+        if {[lindex [split [dict get $keys figure] .] 0] ni $benches} {
+            continue
+        }
+        if {![dict exists $rows $row]} {
+            check sweep.spec.$name.row.$row 0 "$path has no row $row"
+            continue
+        }
+        set wrong [differing [dict get $rows $row] $keys {figure min max unit stretch}]
+        check sweep.spec.$name.row.$row [expr {$wrong eq ""}] [join $wrong ", "]
+    }
+}
+
 file delete -force $folder
