@@ -44,5 +44,10 @@ meas ac t180 find tdb at=f180
 let pm_deg = 180 + ph_fc
 let gm_db = -t180
 let fc_mhz = fc_hz/1e6
-print pm_deg gm_db fc_mhz
+
+* beta times gb, where the loop gain still falls as an integrator, three octaves below fc
+let f_low = fc_hz/8
+meas ac t_low_db find tdb at=$&f_low
+let beta_gb_mhz = f_low*10^(t_low_db/20)/1e6
+print pm_deg gm_db fc_mhz beta_gb_mhz
 .endc

@@ -117,18 +117,20 @@ proc bench {} {
     set text [spice loop loop]
     set pm_deg [value $text pm_deg loop]
     set fc_hz [expr {1e6 * [value $text fc_mhz loop]}]
+    set gb_hz [expr {3e6 * [value $text beta_gb_mhz loop]}]
 
-    # gb and p2 are those of the two-pole loop with beta = 1/3 that crosses over where the
-    # transistors' loop does, with the same phase margin. the open loop's unity-gain frequency is
-    # not used, because the nulling zero flattens the gain near it and moves it far above gm1/cc
-    # at slow_cold.
+    # gb is read where the loop gain is still an integrator, and p2 gives the two-pole loop the
+    # transistors' phase at their crossover. the nulling zero lifts the loop gain near fc, so a
+    # two-pole loop fitted to fc and the phase margin alone takes a gb about 10% high and settles
+    # with an undershoot that the transistors do not have.
     set command [list tclsh [file join $root meas two_pole.tcl] --a0-db $a0_db \
-        --fc-mhz [expr {1e-6 * $fc_hz}] --pm-deg $pm_deg]
+        --gb-mhz [expr {1e-6 * $gb_hz}] --fc-mhz [expr {1e-6 * $fc_hz}] --pm-deg $pm_deg]
     if {[catch {exec {*}$command 2>@1} text]} {
         fail "two-pole loop: $text"
     }
-    set gb_hz [expr {1e6 * [value $text gb_mhz two_pole]}]
     set p2_hz [expr {1e6 * [value $text p2_mhz two_pole]}]
+    set model_fc_mhz [value $text model_fc_mhz two_pole]
+    set model_pm_deg [value $text model_pm_deg two_pole]
 
     # residual offset and trim step
     set text [spice model_trim trim]
@@ -168,6 +170,8 @@ proc bench {} {
     emit loop_pm_deg $pm_deg
     emit loop_fc_mhz [expr {1e-6 * $fc_hz}]
     emit p2_mhz [expr {1e-6 * $p2_hz}]
+    emit model_fc_mhz $model_fc_mhz
+    emit model_pm_deg $model_pm_deg
     emit slew_rise_v_per_us $slew_rise_v_per_us
     emit slew_fall_v_per_us $slew_fall_v_per_us
     emit offset_mv $offset_mv
