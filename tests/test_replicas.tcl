@@ -1,4 +1,4 @@
-# the stack margins of the openloop bench are read on copies of the core's devices,
+# the stack margins of the openloop and settle benches are read on copies of the core's devices,
 # so every copy must keep the schematic's size
 
 set root [file dirname [file dirname $cases]]
@@ -21,14 +21,16 @@ proc sizes {path pattern} {
 }
 
 set schematic [sizes [file join $root circuits majortrim_core.sp] {^X(M\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)}]
-set copies [sizes [file join $root benches openloop.inc] {^xr_(m\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)}]
-
-check replicas.found [expr {[dict size $copies] == 8}] "found [dict size $copies] copies in benches/openloop.inc, expected 8"
-dict for {name size} $copies {
-    if {![dict exists $schematic $name]} {
-        check replicas.$name 0 "no device X[string toupper $name] in circuits/majortrim_core.sp"
-    } else {
-        check replicas.$name [expr {[dict get $schematic $name] eq $size}] \
-            "copy {$size}, schematic {[dict get $schematic $name]}"
+foreach {bench expected} {openloop.inc 8 settle.sp 1} {
+    set copies [sizes [file join $root benches $bench] {^xr_(m\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_\w+)}]
+    check replicas.$bench.found [expr {[dict size $copies] == $expected}] \
+        "found [dict size $copies] copies in benches/$bench, expected $expected"
+    dict for {name size} $copies {
+        if {![dict exists $schematic $name]} {
+            check replicas.$bench.$name 0 "no device X[string toupper $name] in circuits/majortrim_core.sp"
+        } else {
+            check replicas.$bench.$name [expr {[dict get $schematic $name] eq $size}] \
+                "copy {$size}, schematic {[dict get $schematic $name]}"
+        }
     }
 }
