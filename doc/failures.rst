@@ -230,3 +230,34 @@ After MXN was widened, the model bench's open-loop deck stopped at fast_cold on 
 Cause. After ``reset``, the transient re-solves the operating point with the DC servo's inductor and capacitor and fails on its first steps. The same deck with trapezoidal integration, a smaller gmin or a 1 TΩ shunt from every node to ground runs through; it is a convergence failure, not a property of the circuit.
 
 Fix. ``.option rshunt=1e12`` in benches/model_open.sp, and VCM again through the reference's 500 Ω and 20 pF, as in every other bench. The slew rates move by less than 0.3% at the other three corners (hand runs of the deck at each corner with and without the option).
+
+The step's tail traced to the nulling zero
+-------------------------------------------
+
+The model's miss at tt (15.2%) was traced with short AC runs on copies of the loop bench's deck at tt with the extracted core (2026-12-25, from ``signoff sim signoff/majortrim.toml loop --corner tt``). The small-signal step of each case was computed from its closed-loop response (VIN to VOUT), and the loop gain T by Tian's injection at GN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - loop gain
+     - small-signal step
+   * - as built
+     - fc 28.0 MHz, 66.4°
+     - overshoot 1.5% at 14.4 ns, undershoot 0.66% at 22.4 ns, 0.1% at 30.0 ns
+   * - VBC held at its operating point (1 F to VSS)
+     - fc 27.8 MHz, 66.6°
+     - 1.35%, undershoot 0.43%, 28.4 ns
+   * - VBN, VBD or VCM held
+     - 
+     - undershoot 0.60%, 0.66% and 0.85%, 29.7 ns to 31.5 ns
+   * - D1 alone, impedance with an AC current into it
+     - 
+     - the mirror's pole at 280 MHz (zero at 560 MHz), ten times fc
+   * - RZ 6, 7.5, 10.5 and 12 squares instead of 9
+     - 61.5°, 64.2°, 67.8°, 68.3°
+     - undershoot 0.31%, 0.10%, 2.6% and 5.0%
+
+Cause. Neither candidate of the plan makes the tail. Holding VBC removes a third of the undershoot, and the mirror pair at D1 lies far above the crossover. The undershoot follows the nulling resistor: the zero of RZ and CC lifts the loop gain above an integrator from about 10 MHz, by 0.8 dB at fc and 1.8 dB at 100 MHz against the two-pole loop with the same fc and phase margin. T/(1 + T) of the measured loop gain reproduces the closed loop's step within 0.05 ns, so the loop gain holds all of it. The two-pole loop fitted to fc and the phase margin therefore took a GB of 92.0 MHz, 10% above the 83.7 MHz at which the loop gain falls as an integrator (at fc/8), and its own step overshot 4% and undershot 0.16%, just outside the 0.1% band. Least-squares fits of the loop gain or of the closed loop with a third pole and a real zero, with the zero before or after the two poles, and time-domain fits of a pole-zero pair added to the two poles did not reproduce the transistors' ringing either (overshoot 2.5% to 5%, scratch scripts on these runs, not kept), so no measured doublet was added to the model.
+
+Fix. The model bench reads GB where the loop gain is still an integrator, three octaves below fc (beta_gb_mhz on the loop bench), and takes p2 so that the two-pole loop has the transistors' phase at their crossover (meas/two_pole.tcl). The model's loop then crosses at 25.8 MHz with 68.1° at tt. The model bench gave 33.1 ns against the transistors' 32.6 ns at tt (1.6%), and 13.8%, 12.3% and 11.5% at slow_cold, slow_hot and fast_cold (``signoff sim signoff/majortrim.toml model`` at each corner, 2026-12-25, extracted core). The model matches the settling time, not the shape: it overshoots 2% and approaches from above, where the transistors overshoot 0.8% and undershoot 1.2% on the 0.4 V step. The core was not changed.
