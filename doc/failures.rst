@@ -261,3 +261,46 @@ The model's miss at tt (15.2%) was traced with short AC runs on copies of the lo
 Cause. Neither candidate of the plan makes the tail. Holding VBC removes a third of the undershoot, and the mirror pair at D1 lies far above the crossover. The undershoot follows the nulling resistor: the zero of RZ and CC lifts the loop gain above an integrator from about 10 MHz, by 0.8 dB at fc and 1.8 dB at 100 MHz against the two-pole loop with the same fc and phase margin. T/(1 + T) of the measured loop gain reproduces the closed loop's step within 0.05 ns, so the loop gain holds all of it. The two-pole loop fitted to fc and the phase margin therefore took a GB of 92.0 MHz, 10% above the 83.7 MHz at which the loop gain falls as an integrator (at fc/8), and its own step overshot 4% and undershot 0.16%, just outside the 0.1% band. Least-squares fits of the loop gain or of the closed loop with a third pole and a real zero, with the zero before or after the two poles, and time-domain fits of a pole-zero pair added to the two poles did not reproduce the transistors' ringing either (overshoot 2.5% to 5%, scratch scripts on these runs, not kept), so no measured doublet was added to the model.
 
 Fix. The model bench reads GB where the loop gain is still an integrator, three octaves below fc (beta_gb_mhz on the loop bench), and takes p2 so that the two-pole loop has the transistors' phase at their crossover (meas/two_pole.tcl). The model's loop then crosses at 25.8 MHz with 68.1° at tt. The model bench gave 33.1 ns against the transistors' 32.6 ns at tt (1.6%), and 13.8%, 12.3% and 11.5% at slow_cold, slow_hot and fast_cold (``signoff sim signoff/majortrim.toml model`` at each corner, 2026-12-25, extracted core). The model matches the settling time, not the shape: it overshoots 2% and approaches from above, where the transistors overshoot 0.8% and undershoot 1.2% on the 0.4 V step. The core was not changed.
+
+Supply rejection at 1 MHz below 40 dB
+-------------------------------------
+
+The psrr bench gave 30.7, 30.6, 28.2 and 32.6 dB at tt, slow_cold, slow_hot and fast_cold with the extracted core (``signoff sim signoff/majortrim.toml psrr`` at each corner, 2026-12-25 15:24, the same figures as the sign-off run of 12:48), against the stretch row's 40 dB.
+
+Cause. To hold VSG of M6 against a supply ripple, the loop must move O1 with VDD while VOUT stays put, so the first stage drives the ripple's displacement current through CC. The rejection at 1 MHz is therefore about β·GB/f. It measured 1.7 dB to 2.0 dB above 20·log10(fc / 1 MHz) from the loop's crossover at every corner, and about as much above β·GB/f with the GB that the model bench reads where the loop gain is an integrator. It does not depend on RZ (28.93 dB at slow_hot with RZ at 9 and at 10 squares). 40 dB needs 2.3 times today's crossover at fast_cold and 3.9 times at slow_hot. The crossover is held by the phase margin at fast_cold. The second pole follows gm6 over the gate capacitance of M6 on O1, so more second-stage current at the same current density hardly moves it. A denser or shorter M6 moves it, but it lowers the second stage's gain, and the wider closed-loop bandwidth raises the output noise.
+
+Attempts, each on the schematic core at the four corners (``signoff sim`` on a copy of signoff/majortrim.toml in build/ without the core's layout, runs of 2026-12-25 15:34 to 15:44). The schematic baseline gave 30.6, 30.4, 28.1 and 32.5 dB, 62.3° at fast_cold, 0.363 mV at slow_cold and 0.368 mA at tt. Phase margin is given at fast_cold, noise at slow_cold, and supply current at tt from the psrr deck's operating point without IBIAS (the whole bench at tt agreed within 0.3 µA on the baseline and on the fourth attempt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - PSRR at 1 MHz, tt, slow_cold, slow_hot, fast_cold
+     - phase margin, noise, current
+     - result
+   * - more gm1: tail 105 µA (M5 105 µm), mirror 81 µm for the balance condition
+     - 31.7, 31.5, 29.2, 33.6 dB
+     - 58.5°, 0.378 mV, 0.382 mA
+     - every binding row held, 1.1 dB gained. 110 µA gave 57.3°, and 180 µA with the pair at 216 µm gave 36.5 dB at slow_hot with 28.8°
+   * - less CC: 30.5 µm square (1.40 pF), RZ 9 squares
+     - 31.4, 31.2, 28.9, 33.3 dB
+     - 58.0°, 0.369 mV, 0.368 mA
+     - held on the schematic. On a hand-edited copy of the extracted netlist the same CC gave 54.8°, and CC 31.5 µm with RZ 10 squares held 58.3° for 28.5 dB at slow_hot
+   * - less CC with RZ retuned: 30.2 µm, RZ 11 squares
+     - 31.6, 31.4, 29.1, 33.5 dB
+     - 57.9°, 0.393 mV, 0.368 mA
+     - noise margin lost
+   * - more second-stage current: M6, M7 and M7C 1.74 times wider, 435 µA at the same current density
+     - 30.0, 29.8, 27.6, 31.9 dB
+     - 63.4°, 0.350 mV, 0.544 mA
+     - phase margin up only 1.1°, because the gate capacitance of M6 grew with gm6. Settling at slow_hot 53.1 ns
+   * - 435 µA with M6 kept at 360 µm (mirror 40.5 µm and MXP 20.3 µm for the balance condition), CC 29 µm, RZ 9 squares
+     - 32.2, 32.0, 29.7, 34.1 dB
+     - 58.8°, 0.376 mV, 0.546 mA
+     - gain at VOUT = 0.85 V fell to 57.8 dB at slow_hot, below its 60 dB row
+   * - the same with M6, the mirror and MXP at L = 0.6 µm (M6 270 µm), CC 25.3 µm, RZ 12 squares
+     - 34.8, 34.8, 32.3, 36.7 dB
+     - 58.2°, 0.463 mV, 0.546 mA
+     - noise missed at tt, slow_cold and slow_hot, and the DC gain fell to 61.9 dB at slow_hot
+
+Result. With the phase margin held, no attempt came within 7 dB of the row at slow_hot, and the 180 µA tail that gave up the phase margin still missed it by 3.5 dB. The best figure with every binding row held with 5% margin was 29.2 dB at slow_hot on the schematic, where the phase margin at fast_cold reads 3.2° above the extracted core's, and 28.5 dB on the extracted core. The first and fourth attempts were not drawn or run on an extracted core. The design is unchanged, and the row is recorded as out of reach with this analysis.
