@@ -1,0 +1,46 @@
+* overload: output driven into each rail for 0.5 us, then back into range
+
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+xvcm vcm 0 vcm_ref
+.include benches/harness.inc
+
+* vin 1.0 V asks for vout -0.05 V and vin 0.3 V for 1.35 V, past both rails at every corner
+* low rail to 0.45 V at 0.8 us, high rail to 0.85 V at 1.8 us,
+* low rail to 0.85 V at 2.8 us, high rail to 0.45 V at 3.8 us
+vsig sig 0 pwl(0 0.65 0.3u 0.65 0.301u 1.0 0.8u 1.0 0.801u 0.75 1.3u 0.75
++ 1.301u 0.3 1.8u 0.3 1.801u 0.55 2.3u 0.55
++ 2.301u 1.0 2.8u 1.0 2.801u 0.55 3.3u 0.55
++ 3.301u 0.3 3.8u 0.3 3.801u 0.75 4.3u 0.75)
+rsig sig vin 50
+
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
+.include circuits/majortrim_top.sp
+xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
+xload vout vdd 0 sar_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* 15 digits, so the short steps at breakpoints still print as increasing times
+set numdgt=15
+save v(vout) v(xdut.vbn) v(xdut.xcore.vbc)
+tran 0.1n 4.3u 0 0.1n
+wrdata overload.dat v(vout)
+
+* bias line excursions from their level before the first overload
+meas tran vbn_rest avg v(xdut.vbn) from=0.1u to=0.3u
+meas tran vbn_high max v(xdut.vbn) from=0.3u to=4.3u
+meas tran vbn_low min v(xdut.vbn) from=0.3u to=4.3u
+meas tran vbc_rest avg v(xdut.xcore.vbc) from=0.1u to=0.3u
+meas tran vbc_high max v(xdut.xcore.vbc) from=0.3u to=4.3u
+meas tran vbc_low min v(xdut.xcore.vbc) from=0.3u to=4.3u
+let vbn_up = vbn_high - vbn_rest
+let vbn_down = vbn_rest - vbn_low
+let vbn_kick_mv = 500*(vbn_up + vbn_down + abs(vbn_up - vbn_down))
+let vbc_up = vbc_high - vbc_rest
+let vbc_down = vbc_rest - vbc_low
+let vbc_kick_mv = 500*(vbc_up + vbc_down + abs(vbc_up - vbc_down))
+print vbn_kick_mv vbc_kick_mv
+.endc
