@@ -8,7 +8,7 @@ rsig sig vin 50
 .include benches/harness.inc
 
 * top wired by hand so the loop can be broken between calsw and core
-xbias ibias vbn vbd 0 majortrim_bias
+xbias ibias vbn vbd vdd 0 majortrim_bias
 xgain vin x vout 0 majortrim_gain
 xcalsw x fb gp vcm cal vdd 0 majortrim_calsw
 xcore vdd 0 gp in vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 majortrim_core

@@ -9,7 +9,7 @@ rsig sig vin 50
 
 * top wired by hand for the series source
 .param vos=0
-xbias ibias vbn vbd 0 majortrim_bias
+xbias ibias vbn vbd vdd 0 majortrim_bias
 xgain vin x vout 0 majortrim_gain
 xcalsw x gn gs vcm cal vdd 0 majortrim_calsw
 vos gp gs dc {vos}

@@ -5,7 +5,7 @@ ib vdd ibias 10u
 .include benches/harness.inc
 xvcm vcm 0 vcm_ref
 vcal cal 0 0
-xbias ibias vbn vbd 0 majortrim_bias
+xbias ibias vbn vbd vdd 0 majortrim_bias
 xcore vdd 0 gp gn vout vbn vbd cal 0 0 0 0 0 0 vdd majortrim_core
 xload vout vdd 0 sar_load
 
