@@ -43,6 +43,15 @@ check_fails settle.drift.tol_0p1pct [settle settle_drift.txt] {not settled or tr
 check_figure settle.drift.tol_0p2pct [settle settle_drift.txt --tol 0.002] settle_ns \
     [expr {10.0 * log(0.4 / 0.65e-3)}] 0.01
 
+# a held level kicked at the edge, band relative to the level
+set result [settle settle_kick.txt --relative final]
+check_figure settle.kick.settle_ns $result settle_ns 43.4281 0.01
+check_figure settle.kick.excursion_pct $result overshoot_pct 7.5024 0.01
+check_figure settle.rise.relative_final [settle settle_rise.txt --relative final] settle_ns 61.5398 0.01
+check_fails settle.kick.relative_step [settle settle_kick.txt] {below 1 mV}
+check_fails settle.kick.truncated [settle settle_kick_truncated.txt --relative final] {not settled or truncated}
+check_fails settle.bad_relative [settle settle_kick.txt --relative level] {step or final}
+
 # refusals
 check_fails settle.truncated [settle settle_truncated.txt] {not settled or truncated}
 check_fails settle.moving [settle settle_moving.txt] {not settled or truncated}

@@ -216,6 +216,34 @@ spoil settle_backwards.txt 200 {lreplace $fields 0 0 1.0000000000e-07}
 writeLines settle_no_header.txt [lrange $riseLines 1 end]
 writeLines settle_empty.txt {}
 
+# kick: the output held at 0.65 V dips 50 mV at the edge and recovers with tau
+proc kick {t} {
+    if {$t <= $::edge} {
+        return 0.65
+    }
+    return [expr {0.65 - 0.05 * exp(-($t - $::edge) / $::tau)}]
+}
+writeRecord settle_kick.txt $settleNames [settleRows $settleTimes kick]
+writeRecord settle_kick_truncated.txt $settleNames \
+    [settleRows [grid {0 100000 2000  100000 250000 250  250000 450000 2000}] kick]
+puts [format "settle_kick.txt: settle %.4f ns at 0.1%% of the level, excursion %.4f %% at the first sample" \
+    [expr {1e9 * $tau * log(0.05 / 0.65e-3)}] [expr {100.0 * (0.65 - [kick 100.25e-9]) / 0.65}]]
+puts [format "settle_rise.txt: settle %.4f ns at 0.1%% of the level" \
+    [expr {1e9 * $tau * log(0.4 / 0.85e-3)}]]
+
+# figures for the worst of several
+writeLines worst_four.txt {
+    {recovery_a_ns = 53.825}
+    {overshoot_a_pct = 12.129}
+    {recovery_b_ns = 58.18}
+    {recovery_c_ns = 51.949}
+    {recovery_d_ns = 65.018}
+}
+writeLines worst_garbled.txt {
+    {recovery_a_ns = 53.825}
+    {recovery_b_ns: 58.18}
+}
+
 # noise: output density on 50 points per decade from 1 kHz to 1 GHz
 
 proc spectrum {first last script} {
