@@ -5,13 +5,13 @@ ib vdd ibias 10u
 xvcm vcm 0 vcm_ref
 .include benches/harness.inc
 
-* vin 1.0 V asks for vout -0.05 V and vin 0.3 V for 1.35 V, past both rails at every corner
+* vin at vdd drives vout into the low rail and vin at 0 V into the high rail
 * low rail to 0.45 V at 0.8 us, high rail to 0.85 V at 1.8 us,
 * low rail to 0.85 V at 2.8 us, high rail to 0.45 V at 3.8 us
-vsig sig 0 pwl(0 0.65 0.3u 0.65 0.301u 1.0 0.8u 1.0 0.801u 0.75 1.3u 0.75
-+ 1.301u 0.3 1.8u 0.3 1.801u 0.55 2.3u 0.55
-+ 2.301u 1.0 2.8u 1.0 2.801u 0.55 3.3u 0.55
-+ 3.301u 0.3 3.8u 0.3 3.801u 0.75 4.3u 0.75)
+vsig sig 0 pwl(0 0.65 0.3u 0.65 0.301u {vdd} 0.8u {vdd} 0.801u 0.75 1.3u 0.75
++ 1.301u 0 1.8u 0 1.801u 0.55 2.3u 0.55
++ 2.301u {vdd} 2.8u {vdd} 2.801u 0.55 3.3u 0.55
++ 3.301u 0 3.8u 0 3.801u 0.75 4.3u 0.75)
 rsig sig vin 50
 
 xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
