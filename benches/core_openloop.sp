@@ -4,7 +4,8 @@ vdd vdd 0 {vdd}
 .include benches/harness.inc
 xvcm vcm 0 vcm_ref
 
-* bias diode as majortrim_bias has it, without its filters, so the core is the only drawn cell
+* bias diode at the current density of the line diode in majortrim_bias, without its mirror and
+* filters, so the core is the only drawn cell
 ib vdd vbn 10u
 xmb vbn vbn 0 0 sg13_lv_nmos w=10u l=2u ng=2
 
