@@ -304,3 +304,24 @@ Attempts, each on the schematic core at the four corners (``signoff sim`` on a c
      - noise missed at tt, slow_cold and slow_hot, and the DC gain fell to 61.9 dB at slow_hot
 
 Result. With the phase margin held, no attempt came within 7 dB of the row at slow_hot, and the 180 µA tail that gave up the phase margin still missed it by 3.5 dB. The best figure with every binding row held with 5% margin was 29.2 dB at slow_hot on the schematic, where the phase margin at fast_cold reads 3.2° above the extracted core's, and 28.5 dB on the extracted core. The first and fourth attempts were not drawn or run on an extracted core. The design is unchanged, and the row is recorded as out of reach with this analysis.
+
+Overload recovery above 100 ns after the low rail
+-------------------------------------------------
+
+The first run of the overload bench (``signoff sim signoff/majortrim.toml overload``, 2026-12-25, extracted core) took 106.5 ns at tt and 132.6 ns at slow_hot to return from the low rail to VOUT = 0.45 V within 0.1%, with VIN at 1.0 V and 0.3 V during the overload. With VIN at VDD and at 0 V, the hardest overdrive within the supply, a copy of the slow_hot deck took 135.7 ns. The return from the low rail to 0.45 V was the slowest of the four at every corner.
+
+Cause. At the low rail M7C and M7 leave saturation and S7 falls to about 8 mV. On the way back S7 jumps to about 0.3 V, and the gate charge of M7 kicks VBN up by 25 mV to 31 mV. VBN was held only by the 10 µA diode behind RBN, about 9 kΩ into 6 pF to 9 pF of gate, so it recovered with a time constant near 56 ns, and the currents of M5 and M7 followed it. At tt VOUT was still 1.5 mV off at 50 ns and 0.5 mV off at 100 ns. The kick also reached VBD through the diode node.
+
+Attempts, overload bench on the extracted core with the bias block changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - VBN from a diode at 40 µA, fed by an uncascoded 1:4 copy of IBIAS through a PMOS mirror
+     - 50.7 ns at tt, but VBN sat 5.7 mV (tt) to 9.0 mV (fast_cold) above the reference diode, 10% to 16% more current in M5 and M7 with only 1.35° of phase margin to spare at fast_cold. Dropped
+   * - the same with the reference, the copy and the PMOS output cascoded
+     - 65.7, 69.0, 73.4 and 66.1 ns at tt, slow_cold, slow_hot and fast_cold, VBN within 1 mV of the reference. Kept
+
+Fix. VBN is driven by a diode at four times IBIAS, whose 1/gm is about 1.6 kΩ, fed from VDD by a cascoded 1:4 copy, and VBD is taken from the reference diode, which the kick does not reach. The line returns in about 10 ns, and the tail that remains follows VBC. The bias block now draws 50 µA from VDD, so the supply current at tt rose from 0.378 mA to 0.429 mA, and the IBIAS pin sits at 0.58 V to 0.76 V instead of 0.28 V to 0.36 V because of the cascode diode. Start-up was checked on the bias block alone with 9 pF on VBN, IBIAS stepped on and VDD ramped: VBN was within 0.1% 255 ns after the IBIAS step at slow_cold and 219 ns at fast_cold (scratch decks, not kept). The block has no loop, so it has no zero-current state.
