@@ -14,7 +14,10 @@ xload vout vdd 0 sar_load
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(ibias)
+op
+let ibias_v = v(ibias)
+print ibias_v
 ac dec 20 1k 1g
 let rejection = -db(v(vout))
 meas ac psrr_1mhz_db find rejection at=1e6
