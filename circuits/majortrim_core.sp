@@ -28,14 +28,14 @@ XMXP VBC D1 VDD VDD sg13_lv_pmos w=35u l=0.8u ng=8
 * tried on the extraction (design failures, "Model settling 23.5% faster than the transistors at tt")
 XMXN VBC VBC VSS VSS sg13_lv_nmos w=2.25u l=0.8u
 
-* tail, 90 uA for slew rate, 9:1 from the bias diode
+* tail, 90 uA for slew rate, 9:4 from the 40 uA line diode
 XM5 TAIL VBN VSS VSS sg13_lv_nmos w=90u l=2u ng=18
 
 * second stage
 * with m7 cascoded, gds6 sets the second stage's gain. w/l 450 keeps vdsat6 low enough that the gain
 * holds 60 dB at vout = 0.85 V and 1.14 V, against the c1 it adds
 XM6 VOUT O1 VDD VDD sg13_lv_pmos w=360u l=0.8u ng=72
-* m7 at the bias diode's length for a 25:1 mirror, m7c wide so its vdsat leaves room at 0.45 V
+* m7 at the line diode's length for 250 uA, m7c wide so its vdsat leaves room at 0.45 V
 XM7C VOUT VBC S7 VSS sg13_lv_nmos w=500u l=1u ng=100
 XM7 S7 VBN VSS VSS sg13_lv_nmos w=250u l=2u ng=50
 
@@ -52,7 +52,7 @@ XMPP O1 PRESETB VOUT VDD sg13_lv_pmos w=2u l=0.13u
 XIPR PRESETB PRESET VDD VSS majortrim_core_inv
 
 * trim dac
-* a unit is 1/80 of the bias diode, so 63 units make about 8 uA
+* a unit is 1/80 of the reference diode, so 63 units make about 8 uA
 * the half-step unit sinks from o1 while cal is high, so the search rounds instead of truncating
 XHALF H VBD VSS VSS sg13_lv_nmos w=0.5u l=8u
 XSH O1 CAL H VSS sg13_lv_nmos w=1u l=0.13u

@@ -3,7 +3,7 @@ majortrim datasheet
 
 majortrim is an inverting gain-of-two driver for a 10-bit sampling SAR on IHP SG13G2 (sg13_lv devices). It drives the SAR's sampling switch and 2 pF array from 0.45 V to 0.85 V around a 0.65 V common mode, and trims its own input offset after every reset with a 6-bit current DAC on the first-stage load.
 
-The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µm) at 45 µA a side drives a PMOS mirror (M3, M4). The second stage is a PMOS common source (M6) with a cascoded NMOS sink (M7, M7C), whose cascode gate VBC comes from a diode fed by a copy of the load current. RZ (rppd, about 2.3 kΩ) and CC (cap_cmim, 1.5 pF) compensate the loop between the first-stage output O1 and VOUT. RIN and RF are rppd units of 4 kΩ, one for RIN and two in series for RF.
+The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µm) at 45 µA a side drives a PMOS mirror (M3, M4). The second stage is a PMOS common source (M6) with a cascoded NMOS sink (M7, M7C), whose cascode gate VBC comes from a diode fed by a copy of the load current. RZ (rppd, about 2.3 kΩ) and CC (cap_cmim, 1.5 pF) compensate the loop between the first-stage output O1 and VOUT. RIN and RF are rppd units of 4 kΩ, one for RIN and two in series for RF. The bias block sinks IBIAS in a cascoded reference diode, copies it four times through a PMOS mirror from VDD into the line diode that drives VBN for M5 and M7, and filters the reference diode's gate voltage onto VBD for the DAC units.
 
 .. code-block:: text
 
@@ -23,7 +23,7 @@ The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µ
                       +---------------+                    +--------+        |
                             DONE                          IBIAS 10 uA        +---> DET
 
-The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-25 12:48 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
+The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch and detector blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-25 17:41 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
 
 Pins
 ----
@@ -41,7 +41,7 @@ majortrim_top:
      - 1.14 V to 1.26 V, ground
    * - IBIAS
      - input
-     - 10 µA into the bias diode, from the system
+     - 10 µA into the bias block's reference diode, from the system. The pin sits at 0.58 V (fast_cold) to 0.76 V (slow_cold)
    * - VCM
      - input
      - 0.65 V common mode, drives GP and the calibration shunt only
@@ -101,7 +101,7 @@ Operating conditions
    * - temperature
      - 0 °C to 85 °C
    * - bias current into IBIAS
-     - 10 µA
+     - 10 µA, from a source that holds it with the pin at up to 0.76 V
    * - common mode at VCM
      - 0.65 V, from the SAR's reference (500 Ω and 20 pF in every bench)
    * - output range
@@ -134,11 +134,11 @@ DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN aga
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.1 ns (fast_cold, sign-off run of 12:48) and 29.1 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 12:16), both with the extracted core.
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 23.1 ns (fast_cold, sign-off run of 2026-12-25 17:41) and 29.7 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 17:05), both with the extracted core.
 
-A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.41 mV to 0.60 mV over the corners and crossings (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off, crossing and mismatch runs of 2026-12-25 (by 0.62 to 0.71 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
+A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.60 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.2 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off, crossing and mismatch runs of 2026-12-25 (by 0.59 to 0.70 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
-The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.9 mV at slow_hot in the sign-off run).
+The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.82 mV at slow_hot in the sign-off run).
 
 Simulation corners
 ------------------
@@ -181,41 +181,43 @@ Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unl
 
 .. include:: signoff.rst.inc
 
-The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 11.2% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 38.6 ns.
+The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 11.4% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 38.3 ns. The supply current includes 50 µA that the bias block's mirror draws from VDD.
+
+The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 0 V and returns it to 0.45 V and to 0.85 V. The slowest return is 73.4 ns, from the low rail to 0.45 V at slow_hot, and at the other three corners a return from the high rail is the slowest (65.7 ns to 69.0 ns). At the low rail M7C and M7 leave saturation, and on the way back the gate charge of M7 kicks VBN by up to 21 mV, which the line diode pulls back in about 10 ns. The tail that remains follows the cascode gate VBC, which moves by up to 341 mV during the overload. The kickback bench closes the sampling switch onto VOUT, held at 0.45 V and at 0.85 V, with the 2 pF array cleared to 0 V or charged to VDD. VOUT and the array are within 0.1% of their level after at most 47.8 ns (array from VDD onto 0.45 V, slow_hot). On the falling step of the settle bench VBC rises by at most 23.3 mV while M3's slewing current flows through MXP, and M7C keeps at least 60.4 mV over its VDSAT (slow_hot).
 
 .. figure:: whole_tt.png
 
-   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``).
+   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the whole bench's timing run of 2026-12-25 after the sign-off run of 17:41.
 
 .. figure:: settle_tt.png
 
-   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-25 12:48; plot by ``make plots``, scripts/plot_curves.tcl).
+   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-25 17:41; plot by ``make plots``, scripts/plot_curves.tcl).
 
 .. figure:: loop_tt.png
 
-   Loop gain and phase at β = 1/3 at tt, extracted core, from the loop bench (sign-off run of 2026-12-25 12:48; plot by ``make plots``).
+   Loop gain and phase at β = 1/3 at tt, extracted core, from the loop bench (sign-off run of 2026-12-25 17:41; plot by ``make plots``).
 
 .. figure:: noise_tt.png
 
-   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, extracted core, from the noise bench (sign-off run of 2026-12-25 12:48; plot by ``make plots``).
+   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, extracted core, from the noise bench (sign-off run of 2026-12-25 17:41; plot by ``make plots``).
 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 12:06 to 12:16 (``make crossings SWEEP_JOBS=8``, 10 minutes on 8 cores and 77 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 12:48) met every binding row and every headroom row at every crossing. The closest were the phase margin (59.7° at ff_0c_1v14_bcs), the noise (0.340 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C and M7 at VOUT = 0.45 V (59.6 mV at ff_85c_1v14_bcs and ff_85c_1v14_wcs, 60.5 mV at ss_0c_1v14_bcs) and the settling (47.5 ns at ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.769 mV at ff_85c_1v14_wcs, codes 30 to 36, recovery after DONE at most 29.1 ns). The PSRR stretch row missed at every crossing (28.8 dB to 32.6 dB), as at the four corners.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 16:57 to 17:05 (``make crossings SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 17:41) met every binding row and every row of the project's own at every crossing. The closest were the phase margin (59.5° at ff_0c_1v14_bcs), the noise (0.343 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C at VOUT = 0.45 V (54.1 mV at ff_85c_1v14_bcs) and of M7 (62.6 mV at ss_0c_1v14_bcs), and the settling (46.5 ns at ff_85c_1v14_wcs). On the falling step M7C kept 29.9 mV over its VDSAT at ff_85c_1v14_bcs, the least of any corner or crossing, and the overload recovery took at most 73.6 ns (ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.817 mV at ff_85c_1v14_wcs, codes 32 to 35, recovery after DONE at most 29.7 ns). The PSRR stretch row missed at every crossing (29.0 dB to 32.9 dB), as at the four corners.
 
 .. include:: crossings.rst.inc
 
 Calibration over mismatch
 -------------------------
 
-The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 12:17 to 12:36 (``make mismatch SWEEP_JOBS=8``, 19 minutes on 8 cores and 144 CPU-minutes, schematic blocks with the extracted core, the same netlists as the sign-off run of 12:48) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.689 mV at slow_hot (mean 0.26 mV to 0.38 mV over the corners), against up to 2.43 mV before trim, and the codes ran from 26 to 37. Every residual was negative (offset_lsb −1.28 to −0.04 of a step, mean −0.62 to −0.71 at each corner), which is the decision bias of the trim procedure.
+The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 17:05 to 17:20 (``make mismatch SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 17:41) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.677 mV at slow_hot (mean 0.27 mV to 0.38 mV over the corners), against up to 2.47 mV before trim, and the codes ran from 28 to 38. Every residual was negative (offset_lsb −1.23 to −0.01 of a step, mean −0.59 to −0.70 at each corner), which is the decision bias of the trim procedure.
 
 .. include:: mismatch.rst.inc
 
 .. figure:: mismatch_hist.png
 
-   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch``.
+   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch`` (run of 2026-12-25 17:05 to 17:20).
 
 Model
 -----
@@ -231,8 +233,10 @@ The model bench (model/bench.tcl, a command bench of the sign-off run) simulates
      - measurement
    * - A0
      - open loop at 10 Hz with the SAR load and RF to a summing node at VCM, through a DC servo (benches/model_open.sp)
-   * - GB and p2
-     - the two-pole loop with β = 1/3 that has the crossover and phase margin of the loop gain by Tian's injection at GN (benches/loop.sp, meas/two_pole.tcl)
+   * - GB
+     - β·GB where the loop gain by Tian's injection at GN still falls as an integrator, at a frequency of fc/8 (benches/loop.sp, beta_gb_mhz), divided by β = 1/3
+   * - p2
+     - the second pole that gives the two-pole loop with that GB the transistors' phase at their crossover fc (meas/two_pole.tcl)
    * - slew rate, rising and falling
      - VOUT from 0.55 V to 0.75 V after a 0.2 V step at GP, open loop (benches/model_open.sp)
    * - offset and DAC step
@@ -242,15 +246,15 @@ The model bench (model/bench.tcl, a command bench of the sign-off run) simulates
    * - decision bias
      - the source in series with GP at which DET flips after one decision (PRESET high, then 1 µs open loop), by bisection to 1/16 of the DAC step, less the offset and the half-step unit (benches/model_decision.sp)
 
-The GB of the open loop's unity-gain crossing is not used, because the nulling zero flattens the gain near it. The model takes the slew rate of the direction in which each step moves.
+The zero of RZ and CC lifts the loop gain above an integrator from about 10 MHz, so neither the open loop's unity-gain crossing nor a two-pole loop fitted to the crossover and the phase margin gives the GB of the first stage. Both read it about 10% high, and the two-pole loop then undershoots where the transistors do not (design failures, "The step's tail traced to the nulling zero"). The model's own loop therefore crosses over somewhat below the transistors' fc. The model takes the slew rate of the direction in which each step moves.
 
 The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V, trim held at code 32), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The figures of the model bench in the sign-off run are in the table "Real-number model, parameters and results" under Electrical characteristics. trim_sign is the sign of the DAC step, so −1 means that a higher code lowers the offset at VIN.
 
-The model misses its agreement row at tt in the sign-off run: 37.5 ns against 32.6 ns for the transistors, 15.2% against at most 15%, and the row stands on the pending list after three recorded attempts (design failures, "Model settling 23.5% faster than the transistors at tt" and "Model settling 15.2% slower than the transistors at tt"). The first model was 23.5% too fast, because the output step kicked the output cascode bias VBC, which recovered slowly, and the circuit was changed. Now the model is too slow: the transistors' step overshoots less and then undershoots with a tail of about 6 ns, which the loop gain shows but which the two-pole model cannot show, and the model's settling time is set by an undershoot just outside the 0.1% band. At the other three corners the model lies within 3.2% to 13.4% of the transistors (the specification compares the two at typical only).
+The model settles the settle step in 33.0 ns against 32.3 ns for the transistors at tt (2.3%, against at most 15%, sign-off run of 2026-12-25 17:41). The model matches the settling time but not the shape of the step: it overshoots about 2% and approaches from above, while the transistors overshoot 0.9% and then undershoot about 1.2% before they enter the band. The specification compares the two at typical only. At the other corners the model bench printed 23.7% at slow_cold, 10.4% at slow_hot and 10.9% at fast_cold. At slow_cold the transistors' step leaves the 0.1% band for the last time on a ringing peak near 40 ns that reaches 0.41 mV against the band's 0.39 mV, so their settling time there moves by several nanoseconds with a small change in the circuit (35.7 ns with the previous bias block, 40.7 ns now).
 
 .. figure:: model_tt.png
 
-   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band. Written by ``make model-plot`` (scripts/plot_model.tcl from the model bench at tt).
+   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench's timing run of 2026-12-25 after the sign-off run of 17:41 (scripts/plot_model.tcl, which ``make model-plot`` runs after its own model bench).
 
 Calibration logic
 -----------------
@@ -302,7 +306,7 @@ Metal2 and Metal5 have no space beside a wide line over a run above 1 µm, and T
 Runs made and not made
 ----------------------
 
-Each bench's CPU time at tt with nominal devices and the extracted core, measured on 2026-12-25 right after the sign-off run of 12:48 by ``signoff sim signoff/majortrim.toml BENCH --corner tt --samples 0`` (the command benches fsm, reset and flow without a corner) under GNU time, as user plus system time of signoff and its children, with one ngspice thread a run and the twelve runs started together on 8 cores:
+Each bench's CPU time at tt with nominal devices and the extracted core, measured on 2026-12-25 right after the sign-off run of 17:41 by ``signoff sim signoff/majortrim.toml BENCH --corner tt --samples 0`` (the command benches fsm, reset and flow without a corner) under GNU time, as user plus system time of signoff and its children, with one ngspice thread a run and the fourteen runs started together on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -310,30 +314,34 @@ Each bench's CPU time at tt with nominal devices and the extracted core, measure
    * - bench
      - CPU time
    * - openloop
-     - 11.4 s
+     - 13.8 s
    * - loop
      - 6.4 s
    * - settle
-     - 87.2 s
+     - 117.8 s
    * - noise
-     - 4.8 s
+     - 5.8 s
    * - psrr
-     - 4.3 s
+     - 5.5 s
    * - cal
-     - 46.1 s
+     - 62.7 s
    * - whole
-     - 117.4 s
+     - 156.0 s
+   * - overload
+     - 238.7 s
+   * - kickback
+     - 149.0 s
    * - model (command bench, with signoff's set-up)
-     - 96.9 s
+     - 125.6 s
    * - fsm (no corner)
-     - 15.4 s
+     - 17.0 s
    * - reset (no corner)
-     - 0.7 s
+     - 0.8 s
    * - flow (no corner, the whole OpenROAD flow)
-     - 55.9 s
+     - 69.4 s
    * - core_openloop (signoff/core.toml)
-     - 10.8 s
+     - 12.7 s
 
-``make layout`` takes 3.6 s. The sign-off run of 2026-12-25 12:48 (``make signoff``, both configurations, the model, the logic, the flow and the four planted faults included) took 12.3 minutes on 8 cores and 65 CPU-minutes (user plus system), and gave the same figures as the run of 12:48 before it.
+The sign-off run of 2026-12-25 17:41 (``make signoff``, both configurations, the model, the logic, the flow and the four planted faults included) took 14.8 minutes on 8 cores and 87 CPU-minutes (user plus system), and the datasheet tables made from it equal those of the run of 16:47 before it, with the IBIAS pin voltage added.
 
-Not made: no bench drives the closed loop into overload from its input in normal operation, no corner with the sf or fs process was run, and the noise was estimated only with VOUT at VCM. The model's agreement with the transistors at tt is missed (15.2% against 15%) and stands in signoff/pending with the PSRR stretch row.
+Not made: no corner with the sf or fs process was run, the noise was estimated only with VOUT at VCM, the kickback bench was not run at the crossings, and the PSRR stretch row is missed and stands in signoff/pending as out of reach.

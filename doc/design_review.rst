@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), and the model was compared with the transistors (R23). Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
+The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), and the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32). R28 to R31 belong to the power-down mode and to the drawing of the other blocks, which are not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 12:48 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 12:16 and the mismatch figures from ``make mismatch`` of 12:36, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet, and the part stands in signoff/pending.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 17:41 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 16:57 to 17:05 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 belong to work beyond the specification.
 
 Findings
 --------
@@ -21,17 +21,17 @@ Findings
      - serious
      - With β = 1/3 and 2.2 pF of load, the wide M6 that the balance condition asks for makes C1 large, so p2 is only 1.4 to 1.8 β·GB and the phase margin falls to 48° at tt and fast_cold. A short M6 cannot also give a 30 dB second stage.
      - I6 = I7 = 250 µA, M6 at L = 0.8 µm, RZ in rppd (9 squares), CC's bottom plate on VOUT, and the gain from a cascoded NMOS sink (M7C) instead of the input cascodes of the first cut (see R12).
-     - loop at every corner (run: 59.1° worst, at fast_cold, extracted) and at every crossing (run: 59.7° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 89 MHz to 138 MHz at the corners, extracted).
+     - loop at every corner (run: 58.9° worst, at fast_cold, extracted) and at every crossing (run: 59.5° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 90 MHz to 137 MHz at the corners, extracted).
    * - R2
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
      - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches: loop, the FSM bench, the model bench and LVS.
-     - CPU time of every bench at tt with the extracted core (run: whole 117 s, model 97 s, settle 87 s, flow 56 s, cal 46 s, fsm 15 s, the others under 12 s each). The sign-off run of 12:48 took 12.3 minutes on 8 cores and 65 CPU-minutes for both configurations, model, logic, flow and the four faults included (run). The whole of CI on a fresh clone is timed in the closing note of the issue that built the model.
+     - CPU time of every bench at tt with the extracted core (run: overload 239 s, whole 156 s, kickback 149 s, model 126 s, settle 118 s, flow 69 s, cal 63 s, fsm 17 s, the others under 14 s each). The sign-off run of 17:41 took 14.8 minutes on 8 cores and 87 CPU-minutes for both configurations, model, logic, flow and the four faults included (run). The whole of CI on a fresh clone is timed in the closing note of each issue.
    * - R3
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.
      - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units on their own gate line VBD. See R20 for how the half-step unit and the decision bias combine.
-     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.593 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.689 mV at slow_hot, 2.43 mV at most before trim). FSM bench over a swept offset (run: 0 failures of 24,353 checks, the final code against the rounded ideal code for 376 offsets among them).
+     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.677 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.677 mV at slow_hot, 2.47 mV at most before trim). FSM bench over a swept offset (run: 0 failures of 24,353 checks, the final code against the rounded ideal code for 376 offsets among them).
    * - R4
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
@@ -41,7 +41,7 @@ Findings
      - serious
      - The DAC unit is fixed by IBIAS while gm1 rises at cold, so at fast_cold the trim range shrinks below the ±12 mV that the model sweep asks for.
      - Range sized for at least ±10 mV at VIN at the corner with the smallest step, and the model sweeps ±10 mV.
-     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.41 mV to −0.55 mV at the corners, −0.41 mV to −0.60 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench sweeps the offset over ±10 mV and prints cal_residual_mv (run: 0.425 mV to 0.639 mV over the four corners, worst at slow_hot, model with the FSM).
+     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.41 mV to −0.56 mV at the corners, −0.41 mV to −0.60 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench sweeps the offset over ±10 mV and prints cal_residual_mv (run: 0.415 mV to 0.606 mV over the four corners, worst at slow_hot, model with the FSM).
    * - R6
      - serious
      - EN on a clock edge leaves the synchroniser's choice to buffer delays, so the worst phase is never simulated and a late DONE can hide.
@@ -55,8 +55,8 @@ Findings
    * - R8
      - minor
      - At slow_hot the drain noise of M7 with the bias diode and the always-on GP switch bring the output noise near 0.37 mV.
-     - cap_cmim decoupling on VBN behind an rppd, both terms in the noise budget.
-     - noise prints the share of each group (resistors, switches, bias, load, core) at every corner (run: 0.345 mV worst, at slow_cold, extracted).
+     - cap_cmim decoupling on VBN, both terms in the noise budget. Since R32 VBN is driven by a diode at 40 µA with no rppd in series, and the bias block gives about 2% of the output noise power.
+     - noise prints the share of each group (resistors, switches, bias, load, core) at every corner (run: 0.346 mV worst, at slow_cold, extracted).
    * - R9
      - minor
      - M3 and M4 carry (I5 + IDAC)/2, so a balance condition sized on I5/2 leaves a systematic offset, and one input device at 60 µA while slewing drops the tail node.
@@ -76,17 +76,17 @@ Findings
      - serious
      - Noise at slow transistors with best-case passives: 0.396 mV and 0.390 mV on the first cut, a 1% margin against 0.4 mV.
      - First stage at 90 µA with the pair at 108 µm/1.2 µm, RIN and RF lowered to 4 kΩ and 8 kΩ, CC 1.5 pF. The target is 0.38 mV (5% margin) at every corner and crossing.
-     - noise at the four corners (run: 0.311, 0.345, 0.338 and 0.299 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.340 mV worst, at ss_0c_1v14_bcs, and 0.338 mV at ss_85c_1v14_bcs).
+     - noise at the four corners (run: 0.314, 0.346, 0.341 and 0.304 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.343 mV worst, at ss_0c_1v14_bcs).
    * - R12
      - serious
      - First-stage stack at 1.14 V and 85 °C: the input cascode M1C in triode, and only 14 mV to 20 mV of margin for M1 and M2.
      - Analysis showed that the cascoded stack cannot fit at 1.14 V with VCM at 0.65 V (design failures, "Input cascodes in triode at 85 °C"). The input cascodes are gone, the pair runs at L = 1.2 µm, and the gain comes from a cascoded NMOS sink M7C in the second stage, whose gate VBC is a diode fed by a copy of the load current.
-     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 63.0 mV worst, M7 at VOUT = 0.45 V at slow_cold, extracted; 59.6 mV worst, M7C at VOUT = 0.45 V at ff_85c_1v14_bcs and ff_85c_1v14_wcs, at the crossings). psrr prints psrr_1khz_db (run: 64.9 dB worst, at slow_hot; 63.3 dB at ss_85c_1v14_bcs).
+     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 62.7 mV worst, M7 at VOUT = 0.45 V at slow_cold, extracted; 54.1 mV worst, M7C at VOUT = 0.45 V at ff_85c_1v14_bcs, at the crossings). psrr prints psrr_1khz_db (run: 67.2 dB worst, at slow_hot; 64.9 dB at ss_85c_1v14_bcs).
    * - R13
      - minor
      - PRESET leaves VOUT at VDD − VSG6 while the detector's threshold moves about half as much with VDD, so the decision is biased and the search does not round.
      - Carried as a named term of the offset budget (about 0.6 of a DAC step), not removed. The datasheet states it.
-     - cal prints offset_lsb beside offset_mv (run: −1.08 to −0.21 steps over the sign-off samples, −1.35 to −0.15 at the crossings; −1.28 to −0.04 over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.25 mV to 0.39 mV at VIN) and carries it into the calibration sweep.
+     - cal prints offset_lsb beside offset_mv (run: −1.23 to −0.01 steps over the sign-off samples, −1.35 to −0.16 at the crossings; −1.23 to −0.01 over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.24 mV to 0.38 mV at VIN) and carries it into the calibration sweep.
    * - R14
      - minor
      - EN falling during the last two decisions does not abort the search, because the synchroniser delays it by two edges.
@@ -106,17 +106,17 @@ Findings
      - minor
      - The gain row is read at VOUT = VCM only. At the ends of the output range M6 (at 0.85 V) or M7 and M7C (at 0.45 V) come closest to triode and the gain drops, unseen.
      - openloop also prints the gain at VOUT = 0.45 V and 0.85 V, held by the project's own rows at 60 dB.
-     - run: a0_high_db 60.9 dB worst, at slow_hot, extracted; 60.8 dB worst, at ss_85c_1v14_bcs, at the crossings. The margin over the project's 60 dB is thin (1.4%); the specification's gain row, read at VCM, keeps 9.8% (65.9 dB at slow_hot, 65.9 dB at ss_85c_1v14_bcs).
+     - run: a0_high_db 60.9 dB worst, at slow_hot, extracted; 60.8 dB worst, at ss_85c_1v14_bcs, at the crossings. The margin over the project's 60 dB is thin (1.4%), see R26; the specification's gain row, read at VCM, keeps 9.8% (65.9 dB at slow_hot, 65.9 dB at ss_85c_1v14_bcs).
    * - R18
      - serious
      - M7C at VOUT = 0.45 V: the cascoded sink needs VDSAT7 + VDSAT7C below 0.45 V at slow_hot, so the low end of the output range can push M7C into triode.
      - M7C 500 µm/1 µm and M7 at L = 2 µm for small VDSAT, VBC from a diode sized for about 60 mV of margin on each.
-     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 63.4 mV for M7C at slow_hot and 63.0 mV for M7 at slow_cold, extracted; 59.6 mV for M7C at ff_85c_1v14_bcs and ff_85c_1v14_wcs, and 60.5 mV for M7 at ss_0c_1v14_bcs, at the crossings).
+     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 63.7 mV for M7C at slow_hot and 62.7 mV for M7 at slow_cold, extracted; 54.1 mV for M7C at ff_85c_1v14_bcs and 62.6 mV for M7 at ss_0c_1v14_bcs, at the crossings).
    * - R19
      - minor
      - The DAC step is smallest at slow_cold, where gm1 is largest for the unit current, so the trim range is narrowest there rather than at fast_cold as R5 assumed.
      - None needed: the range stays far above the offset that mismatch gives.
-     - dac_step_mv at every corner and crossing (run, see R5); offset_before_mv over the 160 samples of ``make mismatch`` (run: at most 2.43 mV, codes 26 to 37).
+     - dac_step_mv at every corner and crossing (run, see R5); offset_before_mv over the 160 samples of ``make mismatch`` (run: at most 2.47 mV, codes 28 to 38, steps of 0.39 mV to 0.56 mV).
    * - R20
      - minor
      - The decision bias of R13 points the same way as the half-step unit's shift, so the two add instead of the half-step unit making the search round: every residual in ``make mismatch`` is negative.
@@ -126,17 +126,108 @@ Findings
      - minor
      - While CAL is high VOUT is driven to a rail and the cascode sink's gate VBC, fed by a diode, is pulled with it; after DONE the output must recover before it is sampled.
      - None built. The datasheet asks for 1 µs after DONE before the first sample.
-     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.1 ns at fast_cold, and 29.1 ns at ff_85c_1v14_wcs at the crossings, worst). An overload of the closed loop by the input in normal operation: not yet run, no bench exists.
+     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 23.1 ns at fast_cold, and 29.7 ns at ff_85c_1v14_wcs at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
    * - R22
      - minor
      - The balance condition S6/S4 = 2·S7/S5 is not held: the netlist gives S6/S4 = 5.14 against 2·S7/S5 = 5.56, so a systematic offset remains.
      - None needed: the trim removes it, and the mirror is sized for noise and headroom (see Deviations).
-     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.485 mV worst before trim, at fast_cold).
+     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.202 mV worst before trim, at fast_cold).
    * - R23
      - minor
-     - The two-pole model settles the settle step in 37.5 ns where the extracted core takes 32.6 ns at tt (15.2%, against the specification's 15%). The core's step overshoots and then undershoots with a tail of about 6 ns, which the step computed from the measured loop gain reproduces and no two-pole or three-pole fit of it does, so the model's settling time is decided by a small undershoot at the edge of the band.
-     - None yet, after three recorded attempts (23.5%, 14.5% and 15.2%; design failures, "Model settling 15.2% slower than the transistors at tt"). A measured doublet in the model, with its own ports, is the next step.
-     - model bench at every corner (run: 15.2%, 13.4%, 11.5% and 3.2% at tt, slow_cold, slow_hot and fast_cold); the row stands in signoff/pending.
+     - The two-pole model settled the settle step in 37.5 ns where the extracted core took 32.6 ns at tt (15.2%, against the specification's 15%). The core's step overshoots and then undershoots, and the model's settling time was decided by a small undershoot at the edge of the band.
+     - Short AC runs traced the undershoot to the zero of RZ and CC, which lifts the loop gain above an integrator near the crossover, not to VBC or the mirror node D1 (design failures, "The step's tail traced to the nulling zero"). The model bench now reads GB where the loop gain is still an integrator and p2 from the phase at the crossover. No pole-zero pair was added to the model, because none reproduced the transistors' ringing.
+     - model bench at every corner (run: 2.3% at tt, 33.0 ns against 32.3 ns; 23.7%, 10.4% and 10.9% at slow_cold, slow_hot and fast_cold, printed only).
+   * - R24
+     - minor
+     - The plan read the supply rejection at 1 MHz as the loop gain plus a CC : CGS6 divider. To hold VSG6 the loop must move O1 with VDD while VOUT stays put, so the first stage drives the ripple's current through CC and the rejection is about β·GB/f, far below 40 dB.
+     - The analysis is corrected (see "Supply rejection at 1 MHz" below). Three recorded attempts inside the specified topology (more gm1, less CC with RZ retuned, more second-stage current) reached at most 29.2 dB at slow_hot with every binding row held with 5% margin, and 32.3 dB only by giving up the noise and gain rows (design failures, "Supply rejection at 1 MHz below 40 dB"). The design is unchanged and the stretch row is recorded as out of reach in signoff/pending.
+     - psrr at the four corners against β·GB/f (run, table below); the three attempts at the four corners with PSRR, phase margin, noise and supply current (runs of 2026-12-25 15:34 to 15:50, schematic, and hand-edited copies of the extracted core).
+   * - R25
+     - minor
+     - MXP copies M3's current, which swings while the first stage slews, so VBC rises at the end of a falling step and M7C, with about 60 mV to spare at VOUT = 0.45 V, was estimated to reach triode at slow_hot (VBC up about 90 mV).
+     - None needed. The settle bench measured a VBC rise of 23.3 mV at most at the corners and 25.4 mV at the crossings, and M7C keeps its margin through the falling step.
+     - settle prints m7c_fall_margin_mv from a copy of M7C at the schematic's size and vbc_rise_mv; the project's own row keeps M7C above triode at every corner (run: 60.4 mV at slow_hot, VBC up 23.3 mV) and at every crossing (run: 29.9 mV at ff_85c_1v14_bcs, VBC up 25.4 mV at most).
+   * - R26
+     - minor
+     - The gain at VOUT = 0.85 V keeps 1.4% over the project's own 60 dB row at slow_hot (60.9 dB).
+     - The row stands at 60 dB. It is the project's own check that the top of the output range keeps the specification's gain, which the specification reads at VCM, where the margin is 9.8% (65.9 dB at slow_hot). The recorded attempts to reach 63 dB at 0.85 V (design failures, "Open-loop gain below 60 dB at the top of the output range") cost the phase margin at fast_cold (52.6° with M6 at 600 µm) or the settling (74 ns at slow_hot with CC raised to win the margin back), because the gain there is set by the output conductance of M6 with about 0.1 V over its VDSAT at 1.14 V.
+     - openloop a0_high_db at every corner (run: 60.9 dB at slow_hot) and crossing (run: 60.8 dB at ss_85c_1v14_bcs).
+   * - R27
+     - minor
+     - The SAR's array is not always at the new level when its switch closes. From 0 V or VDD it kicks VOUT, and no bench showed the recovery.
+     - None needed in the circuit. A kickback bench closes the sampling switch, driven through a standard-cell buffer, onto VOUT held at 0.45 V and 0.85 V with the array cleared to 0 V or charged to VDD.
+     - kickback at the four corners, the time until VOUT and the array are both within 0.1% of their level, held to 100 ns by the project's own row (run: 40.3, 43.4, 47.8 and 43.9 ns at tt, slow_cold, slow_hot and fast_cold, worst with the array from VDD onto 0.45 V).
+   * - R28
+     - serious
+     - Power-down through the EN abort acts only after the synchroniser and not at all with the clock stopped, and the detector and the preset switch draw tens of microamperes while CAL and PRESET stay high.
+     - Not built yet: belongs to the power-down mode, which gates CAL and PRESET with PD inside majortrim_top.
+     - Not yet run: the FSM bench with PD in each decision period and with CLK stopped, and the power-down current 2 µs after PD.
+   * - R29
+     - serious
+     - A PD that aborts to IDLE with EN high restarts the search at every wake-up, so a wearable whose bursts start before DONE never calibrates.
+     - Not built yet: belongs to the power-down mode, in which PD freezes the search and retakes the interrupted decision after one decision period with PRESET high.
+     - Not yet run: the FSM bench with PD pulses of 10 µs from EN rising, and the whole circuit with PD mid-search.
+   * - R30
+     - minor
+     - Every deck draws IBIAS from VDD, so a power-down current read on them includes 10 µA, and the wake-up time is set by IBIAS charging the gates on VBN and VBD.
+     - Not built yet: belongs to the power-down mode. The bias block of R32 changed the line: VBN is now driven by a diode at 40 µA from a PMOS mirror on VDD, which the power-down switches must also turn off.
+     - Not yet run: the power-down and wake-up benches at every corner, with IBIAS from its own source.
+   * - R31
+     - minor
+     - The noise bench names devices inside the gain, calsw and bias leaves, whose names change once those leaves are drawn and extracted.
+     - Not built yet: belongs to the drawing of the leaves, after which their shares are read as remainders or from copies, as the core's are.
+     - Not yet run: the noise bench with every leaf extracted.
+   * - R32
+     - serious
+     - Overload: the input drives VOUT into a rail for 0.5 µs and then back into range. Back from the low rail to 0.45 V the first bias block took 132.6 ns at slow_hot to settle within 0.1% (135.7 ns with VIN at VDD), because the gate charge of M7 kicked VBN, which recovered through about 9 kΩ into 6 pF to 9 pF of gate.
+     - VBN is driven by a diode at four times IBIAS, fed from VDD through a cascoded 1:4 copy, and VBD is taken from the reference diode (design failures, "Overload recovery above 100 ns after the low rail"). The bias block adds 50 µA to the supply current.
+     - overload at every corner, each rail returned to 0.45 V and to 0.85 V with VIN at VDD or 0 V, held to 100 ns by the project's own row with VBN's and VBC's excursions printed (run: 65.7, 69.0, 73.4 and 66.1 ns at tt, slow_cold, slow_hot and fast_cold, VBN kicked by at most 21.0 mV) and at every crossing (run: 73.6 ns at ff_85c_1v14_wcs, VBN kicked by at most 21.3 mV).
+
+Supply rejection at 1 MHz
+-------------------------
+
+With the supply ripple on VDD, VSG6 must stay constant for VOUT to stay put, so O1 has to move with VDD. The ripple across CC then needs a current of ω·CC·v from the first stage, whose input must move by ω·CC·v/gm1 = v·f/GB, and that input error appears at VOUT multiplied by 1/β. The rejection at f is therefore about β·GB/f. Capacitance from O1 to VDD does not change this, because O1 must follow VDD in any case. The psrr bench against 20·log10(β·GB / 1 MHz), with the GB that the model bench reads where the loop gain is an integrator, and against the loop's crossover (run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - PSRR at 1 MHz (dB)
+     - β·GB (MHz)
+     - β·GB/f (dB)
+     - loop crossover (MHz)
+     - fc/f (dB)
+     - crossover needed for 40 dB
+   * - tt
+     - 30.8
+     - 28.0
+     - 28.9
+     - 28.1
+     - 29.0
+     - 2.9 times
+   * - slow_cold
+     - 30.6
+     - 26.4
+     - 28.4
+     - 26.6
+     - 28.5
+     - 3.0 times
+   * - slow_hot
+     - 28.3
+     - 21.0
+     - 26.4
+     - 21.0
+     - 26.4
+     - 3.9 times
+   * - fast_cold
+     - 32.8
+     - 35.0
+     - 30.9
+     - 34.9
+     - 30.9
+     - 2.3 times
+
+The measured rejection lies 1.8 dB to 2.2 dB above β·GB/f at every corner, and the three attempts kept the same offset. The crossover is limited by the phase margin at fast_cold (58.9°, against 55° with 5% margin kept at 57.75°). A wider second stage at the same current density does not raise the second pole, because the gate capacitance of M6 on O1 grows with gm6, and a denser or shorter M6 that does raise it costs the second stage's gain and, through the wider bandwidth, the noise row. 40 dB at 1 MHz is therefore out of reach within the 0.6 mA supply current and the specified topology.
 
 Deviations from the architecture
 --------------------------------
@@ -150,5 +241,9 @@ The GP calibration switch is four times wider than the first cut's, for the nois
 The decision bias is carried as a term of the offset budget (about 0.6 of a DAC step at VIN) rather than removed (R13, R20).
 
 The mirror M3, M4 is sized for noise and headroom rather than by the balance condition, and the systematic offset that this leaves is removed by the trim (R22).
+
+The bias block is no longer a plain mirror with no current from VDD. VBN is driven by a diode at four times IBIAS, fed from VDD through a cascoded 1:4 copy, so that the line recovers from an overload (R32). It adds 50 µA, so the supply current at tt is 0.429 mA against the plan's 0.4 mA for majortrim_top (the specification's limit is 0.6 mA), and the IBIAS pin sits at up to 0.76 V. This change has had only the reading in R24 to R32, not an independent review.
+
+The model takes GB where the loop gain is an integrator, not from the two-pole loop with the transistors' crossover and phase margin (R23).
 
 Kind models judges no DRC or LVS, so the drawn core has its own configuration of kind analog (signoff/core.toml), as the plan states.

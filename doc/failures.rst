@@ -260,7 +260,7 @@ The model's miss at tt (15.2%) was traced with short AC runs on copies of the lo
 
 Cause. Neither candidate of the plan makes the tail. Holding VBC removes a third of the undershoot, and the mirror pair at D1 lies far above the crossover. The undershoot follows the nulling resistor: the zero of RZ and CC lifts the loop gain above an integrator from about 10 MHz, by 0.8 dB at fc and 1.8 dB at 100 MHz against the two-pole loop with the same fc and phase margin. T/(1 + T) of the measured loop gain reproduces the closed loop's step within 0.05 ns, so the loop gain holds all of it. The two-pole loop fitted to fc and the phase margin therefore took a GB of 92.0 MHz, 10% above the 83.7 MHz at which the loop gain falls as an integrator (at fc/8), and its own step overshot 4% and undershot 0.16%, just outside the 0.1% band. Least-squares fits of the loop gain or of the closed loop with a third pole and a real zero, with the zero before or after the two poles, and time-domain fits of a pole-zero pair added to the two poles did not reproduce the transistors' ringing either (overshoot 2.5% to 5%, scratch scripts on these runs, not kept), so no measured doublet was added to the model.
 
-Fix. The model bench reads GB where the loop gain is still an integrator, three octaves below fc (beta_gb_mhz on the loop bench), and takes p2 so that the two-pole loop has the transistors' phase at their crossover (meas/two_pole.tcl). The model's loop then crosses at 25.8 MHz with 68.1° at tt. The model bench gave 33.1 ns against the transistors' 32.6 ns at tt (1.6%), and 13.8%, 12.3% and 11.5% at slow_cold, slow_hot and fast_cold (``signoff sim signoff/majortrim.toml model`` at each corner, 2026-12-25, extracted core). The model matches the settling time, not the shape: it overshoots 2% and approaches from above, where the transistors overshoot 0.8% and undershoot 1.2% on the 0.4 V step. The core was not changed.
+Fix. The model bench reads GB where the loop gain is still an integrator, three octaves below fc (beta_gb_mhz on the loop bench), and takes p2 so that the two-pole loop has the transistors' phase at their crossover (meas/two_pole.tcl). The model's loop then crosses at 25.8 MHz with 68.1° at tt. The model bench gave 33.1 ns against the transistors' 32.6 ns at tt (1.6%), and 13.8%, 12.3% and 11.5% at slow_cold, slow_hot and fast_cold (``signoff sim signoff/majortrim.toml model`` at each corner, 2026-12-25, extracted core). The model matches the settling time, not the shape: it overshoots 2% and approaches from above, where the transistors overshoot 0.8% and undershoot 1.2% on the 0.4 V step. The core was not changed. After the bias block was changed for the overload (below), the sign-off run of 2026-12-25 17:41 gave 33.0 ns against 32.3 ns at tt (2.3%), and 23.7%, 10.4% and 10.9% at slow_cold, slow_hot and fast_cold. The transistors at slow_cold went from 35.7 ns to 40.7 ns, because their step now leaves the band for the last time on a ringing peak near 40 ns that reaches 0.41 mV against the band's 0.39 mV.
 
 Supply rejection at 1 MHz below 40 dB
 -------------------------------------

@@ -24,34 +24,37 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
 
 ## Results
 
-The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 12:48 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
+The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 17:41 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
 
 | row | limit | worst | source | where | status |
 |---|---|---|---|---|---|
-| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 43.4 ns | extracted core | slow_hot | met |
-| settling, stretch | at most 60 ns | 43.4 ns | extracted core | slow_hot | met |
-| phase margin, β = 1/3 | at least 55° | 59.1° | extracted core | fast_cold | met |
+| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 42.7 ns | extracted core | slow_hot | met |
+| settling, stretch | at most 60 ns | 42.7 ns | extracted core | slow_hot | met |
+| phase margin, β = 1/3 | at least 55° | 58.9° | extracted core | fast_cold | met |
 | open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | extracted core | slow_hot | met |
 | open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.9 dB | extracted core | slow_hot | met |
-| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.345 mV | extracted core | slow_cold | met |
-| PSRR at 1 MHz, stretch | at least 40 dB | 28.2 dB | extracted core | slow_hot | missed (stretch, pending) |
-| supply current, calibration idle | at most 0.6 mA | 0.378 mA | extracted core | tt | met |
+| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.346 mV | extracted core | slow_cold | met |
+| PSRR at 1 MHz, stretch | at least 40 dB | 28.3 dB | extracted core | slow_hot | missed, out of reach (pending) |
+| supply current, calibration idle | at most 0.6 mA | 0.429 mA | extracted core | tt | met |
 | done time after EN | at most 20 µs | 17.97 µs | extracted core | every corner | met |
-| offset after calibration, referred to VIN | at most 1.5 mV | 0.593 mV | extracted core | slow_hot | met |
-| offset before trim, printed only | none | 1.485 mV | extracted core | fast_cold | printed |
-| whole circuit at typical, settling | at most 100 ns | 37.1 ns | extracted core | tt | met |
-| whole circuit at every corner, settling | at most 100 ns | 42.8 ns | extracted core | slow_hot | met |
-| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 63.0 mV (M7 at VOUT = 0.45 V) | extracted core | slow_cold | met |
-| model against transistors, settle step | at most 15% | 15.2% (37.5 ns against 32.6 ns) | model and extracted core | tt | missed (pending) |
+| offset after calibration, referred to VIN | at most 1.5 mV | 0.677 mV | extracted core | slow_hot | met |
+| offset before trim, printed only | none | 1.202 mV | extracted core | fast_cold | printed |
+| whole circuit at typical, settling | at most 100 ns | 38.2 ns | extracted core | tt | met |
+| whole circuit at every corner, settling | at most 100 ns | 43.2 ns | extracted core | slow_cold | met |
+| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 62.7 mV (M7 at VOUT = 0.45 V) | extracted core | slow_cold | met |
+| M7C out of triode on the falling step (own row) | above 0 mV | 60.4 mV | extracted core | slow_hot | met |
+| recovery from an overload into either rail, 0.1% (own row) | at most 100 ns | 73.4 ns | extracted core | slow_hot | met |
+| SAR kickback, array from 0 V or VDD, 0.1% (own row) | at most 100 ns | 47.8 ns | extracted core | slow_hot | met |
+| model against transistors, settle step | at most 15% | 2.3% (33.0 ns against 32.3 ns) | model and extracted core | tt | met |
 | model, random steps carried | at least 10,000 | 10,000 | model | every corner | met |
-| model, residual of the calibration sweep | at most 1.5 mV | 0.639 mV | model with the FSM | slow_hot | met |
+| model, residual of the calibration sweep | at most 1.5 mV | 0.606 mV | model with the FSM | slow_hot | met |
 | FSM bench, failed checks | 0 | 0 of 24,353 checks | FSM on the model | | met |
 | reset test, unknown outputs | 0 | 0 of 3,600 sampled bits | FSM, Icarus | | met |
 | flow, routing and antenna violations | 0 | 0 | FSM, OpenROAD | | met |
 | flow, worst slack at the slow and fast corners | at least 0 ns | 0.286 ns and 0.119 ns (hold) | FSM, OpenROAD | | met |
 | core layout (signoff/core.toml) | DRC clean, LVS match | 0 errors, match, 13,324 µm² | drawn core | | met |
 
-The verdict of that run is SIGNOFF OPEN: every check passed except two rows, which stand in signoff/pending with their figures and reasons. They are the PSRR stretch row, and the model's agreement with the transistors at tt, missed by 0.2% after three recorded attempts. The four planted faults were all caught. signoff/core.toml, the drawn core on its own, ends with SIGNOFF PASS.
+Both configurations end with SIGNOFF PASS: every binding row is met, and the three planted faults of signoff/majortrim.toml and the one of signoff/core.toml are caught. The PSRR stretch row, which gates nothing, is missed at every corner and stands in signoff/pending as out of reach, with its best figure, three recorded attempts and the analysis behind it (doc/failures.rst, "Supply rejection at 1 MHz below 40 dB").
 
 ## Use
 
@@ -67,7 +70,7 @@ Both targets first run `make setup`, which installs the Debian packages that the
 Longer runs, kept out of CI, whose results are recorded in the datasheet:
 
 ```
-make crossings  # openloop, loop, settle, noise, psrr and cal (8 samples) at the seven crossings of the ranges, into doc/crossings.rst.inc
+make crossings  # openloop, loop, settle, overload, noise, psrr and cal (8 samples) at the seven crossings of the ranges, into doc/crossings.rst.inc
 make mismatch   # cal with 40 fixed-seed samples at each of the four corners, into doc/mismatch.rst.inc and doc/mismatch_hist.png
 make layout     # build/layout/majortrim_core.mag and .gds from layout/majortrim_core.tcl
 make layout-png # doc/majortrim_core_layout.png from the built GDS
