@@ -35,11 +35,8 @@ sim: setup all
 	signoff sim $(SIGNOFF_CONFIG) whole --corner tt --samples 0
 	$(MAKE) plot
 
-# gnuplot 6.0 crashes when HOME is set but empty, so HOME is unset then
-GNUPLOT_ENV    := $(if $(HOME),,env -u HOME)
-
 plot:
-	$(GNUPLOT_ENV) tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
+	tclsh scripts/plot_whole.tcl --file $(SIM_DIR)/whole.dat --vdd 1.2 --png build/sim/whole_tt.png
 
 meas-test:
 	tclsh tests/run.tcl
@@ -76,7 +73,7 @@ crossings mismatch: setup all
 	rm -rf build/signoff/$@
 	@mkdir -p build/sweeps
 	$(SWEEP_RUN) -j $(SWEEP_JOBS) --out build/signoff/$@ 2>&1 | tee build/sweeps/$@.log
-	$(GNUPLOT_ENV) tclsh scripts/sweep.tcl $@ --config sweeps/$@.toml --run build/signoff/$@ \
+	tclsh scripts/sweep.tcl $@ --config sweeps/$@.toml --run build/signoff/$@ \
 	  --corners "$(SWEEP_CORNERS)" --samples "$(SWEEP_SAMPLES)" --command "$(SWEEP_COMMAND)" \
 	  --doc $(if $(SWEEP_TRIAL),build/sweeps,doc)
 
@@ -116,4 +113,4 @@ doc/majortrim_core_layout.png: $(LAYOUT_DIR)/majortrim_core.gds layout/plot.py
 
 # the datasheet's curves at tt from the last sign-off run of signoff/majortrim.toml
 plots:
-	$(GNUPLOT_ENV) tclsh scripts/plot_curves.tcl --run build/signoff/majortrim --out doc
+	tclsh scripts/plot_curves.tcl --run build/signoff/majortrim --out doc

@@ -95,7 +95,7 @@ Findings
    * - R15
      - serious
      - ``make sim`` on a fresh clone with an empty HOME failed at its plot, because gnuplot was missing.
-     - ``make setup`` installs the Debian packages that the targets use when one is missing, and both README commands run it first. gnuplot runs with HOME unset when HOME is empty, because gnuplot 6.0 crashes on an empty HOME.
+     - ``make setup`` installs the Debian packages that the targets use when one is missing, and both README commands run it first. gnuplot runs with HOME unset when HOME is empty (scripts/gnuplot.tcl, which every plot and table script uses), because gnuplot 6.0 crashes on an empty HOME.
      - .ci/run runs ``make sim`` and ``make test`` on a fresh clone with an empty HOME (run: see the closing note of the issue that drew the core).
    * - R16
      - minor

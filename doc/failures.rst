@@ -325,3 +325,12 @@ Attempts, overload bench on the extracted core with the bias block changed:
      - 65.7, 69.0, 73.4 and 66.1 ns at tt, slow_cold, slow_hot and fast_cold, VBN within 1 mV of the reference. Kept
 
 Fix. VBN is driven by a diode at four times IBIAS, whose 1/gm is about 1.6 kΩ, fed from VDD by a cascoded 1:4 copy, and VBD is taken from the reference diode, which the kick does not reach. The line returns in about 10 ns, and the tail that remains follows VBC. The bias block now draws 50 µA from VDD, so the supply current at tt rose from 0.378 mA to 0.429 mA, and the IBIAS pin sits at 0.58 V to 0.76 V instead of 0.28 V to 0.36 V because of the cascode diode. Start-up was checked on the bias block alone with 9 pF on VBN, IBIAS stepped on and VDD ramped: VBN was within 0.1% 255 ns after the IBIAS step at slow_cold and 219 ns at fast_cold (scratch decks, not kept). The block has no loop, so it has no zero-current state.
+
+Sweep test crashed gnuplot with an empty HOME
+---------------------------------------------
+
+The first CI run on a fresh clone with an empty HOME (2026-12-25 17:52) failed in the measurement tests: the new test of the mismatch table script made its histogram and gnuplot stopped with a segmentation violation, so two checks failed (sweep.mismatch.run and sweep.mismatch.png).
+
+Cause. gnuplot 6.0 crashes when HOME is set but empty. The Makefile unset HOME for the plot targets it ran, but the tests call the table script directly, outside those targets.
+
+Fix. scripts/gnuplot.tcl, through which every plot and table script runs gnuplot, unsets HOME for gnuplot when it is empty, and the Makefile's own wrapper is gone. ``HOME= tclsh tests/run.tcl`` passes every test.

@@ -23,5 +23,5 @@ MODEL_RUN      := build/signoff/majortrim.sim.model/spec/model/tt
 
 model-plot: setup all
 	-signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0
-	$(GNUPLOT_ENV) tclsh scripts/plot_model.tcl --transistors $(MODEL_RUN)/model_step.dat \
+	tclsh scripts/plot_model.tcl --transistors $(MODEL_RUN)/model_step.dat \
 	  --model $(MODEL_RUN)/amp_step.dat --png build/sim/model_tt.png
