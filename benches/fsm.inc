@@ -1,18 +1,18 @@
 * calibration fsm through d_cosim, with a kit buffer on every output
 * the deck defines .param vdd, the model majortrim_cal_cosim and includes the standard-cell netlist
 
-.subckt majortrim_fsm CLK RST_N EN DET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL PRESET DONE VDD VSS
+.subckt majortrim_fsm CLK RST_N EN PD DET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL PRESET DONE VDD VSS
 
 * input bridges
 * equal thresholds give no unknown state, which the two-state verilator model would drop
-ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(DET VSS)]
-+ [clk_d rst_n_d en_d det_d] fsm_in
+ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(PD VSS) %vd(DET VSS)]
++ [clk_d rst_n_d en_d pd_d det_d] fsm_in
 .model fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * fsm
 * the first net of each list is the most significant bit of the wrapper's vectors. the output
 * delay is the delay parameter of the deck's model line, which defaults to 1 ns.
-afsm [clk_d rst_n_d en_d det_d]
+afsm [clk_d rst_n_d en_d pd_d det_d]
 + [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d preset_d done_d] majortrim_cal_cosim
 
 * output bridges

@@ -10,6 +10,7 @@ module majortrim_cal_reset_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       en;
+  logic       pd = 1'b0;
   logic       det;
   logic [5:0] trim;
   logic       cal, preset, done;
@@ -22,6 +23,7 @@ module majortrim_cal_reset_tb;
     .clk   (clk),
     .rst_n (rst_n),
     .en    (en),
+    .pd    (pd),
     .det   (det),
     .trim  (trim),
     .cal   (cal),

@@ -32,6 +32,7 @@ module majortrim_cal_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       en = 1'b0;
+  logic       pd = 1'b0;
   logic       det;
   logic [5:0] trim;
   logic       cal, preset, done;
@@ -48,6 +49,7 @@ module majortrim_cal_tb;
     .clk   (clk),
     .rst_n (rst_n),
     .en    (en),
+    .pd    (pd),
     .det   (det),
     .trim  (trim),
     .cal   (cal),

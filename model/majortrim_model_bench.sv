@@ -17,6 +17,7 @@ module majortrim_model_bench;
   logic       cal, preset, det, done;
   logic [5:0] trim;
   logic       clk, rst_n, en;
+  logic       pd = 1'b0;
   string      mode, record;
 
   majortrim_amp #(.DT_NS(DT_NS)) amp (.*);

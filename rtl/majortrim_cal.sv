@@ -4,6 +4,7 @@ module majortrim_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       en,
+  input  logic       pd,
   input  logic       det,
   output logic [5:0] trim,
   output logic       cal,
@@ -23,6 +24,7 @@ module majortrim_cal (
   (* fsm_encoding = "none" *) state_t state;
   state_t     state_next;
   logic       en_meta, en_sync;
+  logic       pd_last, pd_seen, hold;
   logic [5:0] held, held_next;
   logic [5:0] trim_next;
   logic [5:0] trial_bit, trial_bit_next;
@@ -38,6 +40,18 @@ module majortrim_cal (
       en_sync <= en_meta;
     end
 
+  // power-down
+  // pd acts unsynchronised as it rises, so the edge that first samples it takes no decision, since
+  // the core's detector is gated off at once. its fall is seen one edge late through pd_last,
+  // which then has a whole period to resolve before any decision reads it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      pd_last <= 1'b0;
+    else
+      pd_last <= pd;
+
+  assign pd_seen = pd | pd_last;
+
   // search control
   always_comb begin
     state_next     = state;
@@ -47,7 +61,7 @@ module majortrim_cal (
 
     case (state)
       IDLE:
-        if (en_sync) begin
+        if (en_sync && !pd_seen) begin
           state_next     = SEARCH;
           trim_next      = MIDSCALE;
           trial_bit_next = MIDSCALE;
@@ -57,7 +71,7 @@ module majortrim_cal (
         if (!en_sync) begin
           state_next = IDLE;
           trim_next  = held;
-        end else begin
+        end else if (!pd_seen && !hold) begin
           // det is used unsynchronised because it moves slowly against the clock
           trim_next      = (trim & ~trial_bit) | (det ? trial_bit : 6'b0) | (trial_bit >> 1);
           trial_bit_next = trial_bit >> 1;
@@ -83,27 +97,31 @@ module majortrim_cal (
       held      <= MIDSCALE;
       trim      <= MIDSCALE;
       trial_bit <= MIDSCALE;
+      hold      <= 1'b0;
     end else begin
       state     <= state_next;
       held      <= held_next;
       trim      <= trim_next;
       trial_bit <= trial_bit_next;
+      hold      <= state_next == SEARCH && pd_seen;
     end
 
   assign cal  = (state == SEARCH);
   assign done = (state == FINISHED);
 
-  // preset is a rising-edge toggle xor its falling-edge copy, glitch-free because the two flops never switch on the same edge
+  // preset rises on every rising edge of a search and falls on the next falling edge, except
+  // through a hold period after power-down, when it stays high. each flop moves only on its own
+  // clock edge and preset is their xor, so it cannot glitch.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       preset_rise <= 1'b0;
-    else if (state_next == SEARCH)
+    else if ((state_next == SEARCH) != preset)
       preset_rise <= ~preset_rise;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)
       preset_fall <= 1'b0;
-    else
+    else if (!hold)
       preset_fall <= preset_rise;
 
   assign preset = preset_rise ^ preset_fall;
