@@ -27,7 +27,7 @@ xfsm clk rst_n en det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 
 .endif
 .include benches/fsm.inc
 
-xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det majortrim_top
+xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det 0 majortrim_top
 .include circuits/majortrim_top.sp
 .include benches/harness.inc
 xload vout vdd 0 sar_load

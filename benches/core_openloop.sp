@@ -9,5 +9,5 @@ xvcm vcm 0 vcm_ref
 ib vdd vbn 10u
 xmb vbn vbn 0 0 sg13_lv_nmos w=10u l=2u ng=2
 
-xcore vdd 0 gp gn vout vbn vbn 0 0 0 0 0 0 0 vdd majortrim_core
+xcore vdd 0 gp gn vout vbn vbn 0 0 0 0 0 0 0 vdd vdd majortrim_core
 .include benches/openloop.inc

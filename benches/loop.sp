@@ -8,10 +8,10 @@ rsig sig vin 50
 .include benches/harness.inc
 
 * top wired by hand so the loop can be broken between calsw and core
-xbias ibias vbn vbd vdd 0 majortrim_bias
+xbias ibias vbn vbd 0 vdd vdd 0 majortrim_bias
 xgain vin x vout 0 majortrim_gain
 xcalsw x fb gp vcm cal vdd 0 majortrim_calsw
-xcore vdd 0 gp in vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 majortrim_core
+xcore vdd 0 gp in vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 vdd majortrim_core
 xdet vout det cal vdd 0 majortrim_detect
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 xload vout vdd 0 sar_load

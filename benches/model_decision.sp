@@ -9,11 +9,11 @@ rsig sig vin 50
 
 * top wired by hand for the series source
 .param vos=0
-xbias ibias vbn vbd vdd 0 majortrim_bias
+xbias ibias vbn vbd 0 vdd vdd 0 majortrim_bias
 xgain vin x vout 0 majortrim_gain
 xcalsw x gn gs vcm cal vdd 0 majortrim_calsw
 vos gp gs dc {vos}
-xcore vdd 0 gp gn vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 majortrim_core
+xcore vdd 0 gp gn vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 vdd majortrim_core
 xdet vout det cal vdd 0 majortrim_detect
 xlogic t0 t1 t2 t3 t4 t5 cal held vdd 0 static_logic code=32 cal=1 preset=1
 xload vout vdd 0 sar_load

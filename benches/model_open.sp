@@ -5,8 +5,8 @@ ib vdd ibias 10u
 .include benches/harness.inc
 xvcm vcm 0 vcm_ref
 vcal cal 0 0
-xbias ibias vbn vbd vdd 0 majortrim_bias
-xcore vdd 0 gp gn vout vbn vbd cal 0 0 0 0 0 0 vdd majortrim_core
+xbias ibias vbn vbd 0 vdd vdd 0 majortrim_bias
+xcore vdd 0 gp gn vout vbn vbd cal 0 0 0 0 0 0 vdd vdd majortrim_core
 xload vout vdd 0 sar_load
 
 * feedback resistors into a summing node held at vcm, as the closed loop holds it

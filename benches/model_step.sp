@@ -9,7 +9,7 @@ xvcm vcm 0 vcm_ref
 vsig sig 0 pwl(0 0.75 100n 0.75 101n 0.55)
 rsig sig vin 50
 
-xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
 .include circuits/majortrim_top.sp
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 xload vout vdd 0 sar_load

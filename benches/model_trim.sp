@@ -7,7 +7,7 @@ vsig sig 0 0.65
 rsig sig vin 50
 .include benches/harness.inc
 
-xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
 .include circuits/majortrim_top.sp
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic code=32
 xload vout vdd 0 sar_load

@@ -14,7 +14,7 @@ vsig sig 0 pwl(0 0.65 0.3u 0.65 0.301u {vdd} 0.8u {vdd} 0.801u 0.75 1.3u 0.75
 + 3.301u 0 3.8u 0 3.801u 0.75 4.3u 0.75)
 rsig sig vin 50
 
-xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
 .include circuits/majortrim_top.sp
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 xload vout vdd 0 sar_load

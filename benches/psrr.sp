@@ -6,7 +6,7 @@ xvcm vcm 0 vcm_ref
 vsig sig 0 0.65
 rsig sig vin 50
 
-xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det majortrim_top
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
 .include circuits/majortrim_top.sp
 .include benches/harness.inc
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic

@@ -18,9 +18,9 @@ ren ensrc en 50
 
 .model majortrim_cal_cosim d_cosim simulation="$ROOT/build/cosim/majortrim_cal_cosim.so" delay=100p
 .include benches/fsm.inc
-xfsm clk rst_n en det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 majortrim_fsm
+xfsm clk rst_n en 0 det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 majortrim_fsm
 
-xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det majortrim_top
+xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det 0 majortrim_top
 .include circuits/majortrim_top.sp
 .include benches/harness.inc
 xload vout vdd 0 sar_load

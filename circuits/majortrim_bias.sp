@@ -1,6 +1,6 @@
 * majortrim_bias: mirror line for m5 and m7, fed from ibias through a 1:4 copy, and the dac gate line
 
-.subckt majortrim_bias IBIAS VBN VBD VDD VSS
+.subckt majortrim_bias IBIAS VBN VBD PD PDB VDD VSS
 
 * reference diode
 * 10 uA at 2 uA per square, the length of m5 and m7
@@ -29,6 +29,14 @@ XCBN VBN VSS cap_cmim w=20u l=20u
 * and steering glitches stay off vbn
 XRBD N VBD VSS rppd w=0.5u l=40u
 XCBD VBD VSS cap_cmim w=10u l=10u
+
+* power-down
+* ibias is sunk at about 10 mV, so the system's source may stay on. p at vdd turns both pmos
+* mirrors off, and the lines are pulled low against their 6 to 9 pF of gate within 10 ns
+XSI IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XSP P PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSN VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u
+XSD VBD PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XW1 VBN VSS cparasitic c=20f
 .ends majortrim_bias

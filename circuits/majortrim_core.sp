@@ -1,6 +1,6 @@
 * majortrim_core: two-stage miller op amp with nulling resistor, preset switch and 6-bit trim dac
 
-.subckt majortrim_core VDD VSS GP GN VOUT VBN VBD CAL PRESET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt majortrim_core VDD VSS GP GN VOUT VBN VBD CAL PRESET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PDB
 
 * input pair
 * w/l 90 in weak inversion for the largest gm1 at 45 uA a side
@@ -63,6 +63,12 @@ XD2 D1 O1 VBD TRIM2 VDD VSS majortrim_dac_group units=4
 XD3 D1 O1 VBD TRIM3 VDD VSS majortrim_dac_group units=8
 XD4 D1 O1 VBD TRIM4 VDD VSS majortrim_dac_group units=16
 XD5 D1 O1 VBD TRIM5 VDD VSS majortrim_dac_group units=32
+
+* power-down
+* o1 at vdd turns m6 off, d1 at vdd turns the mirror and mxp off, so vbc falls. both nodes carry
+* no current once vbn and vbd are low, so a minimum switch is enough, and it adds about 1 fF to o1
+XPO O1 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPD D1 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends majortrim_core
 
