@@ -1,10 +1,14 @@
-* cal: power-up calibration of the whole circuit with the co-simulated fsm
+* cal: power-up calibration of the whole circuit with the co-simulated fsm, then a power-down
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 xvcm vcm 0 vcm_ref
 vsig sig 0 0.65
 rsig sig vin 50
+
+* power-down for 2 us once the offset window after done has passed
+vpd pdsrc 0 pwl(0 0 20.25u 0 20.251u {vdd} 22.25u {vdd} 22.251u 0)
+rpd pdsrc pd 50
 
 * trim_step 1 holds the trim with static logic for the dc step from code 32 to 33, and 0 runs
 * the fsm. xdut stays the same instance across the reset, so the step is taken on the sample's
@@ -23,11 +27,11 @@ ven ensrc 0 pwl(0 0 1.031u 0 1.032u {vdd})
 ren ensrc en 50
 
 .model majortrim_cal_cosim d_cosim simulation="$ROOT/build/cosim/majortrim_cal_cosim.so" delay=100p
-xfsm clk rst_n en det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 majortrim_fsm
+xfsm clk rst_n en pd det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 majortrim_fsm
 .endif
 .include benches/fsm.inc
 
-xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det 0 majortrim_top
+xdut vdd 0 ibias vcm vin vout trim0 trim1 trim2 trim3 trim4 trim5 cal preset det pd majortrim_top
 .include circuits/majortrim_top.sp
 .include benches/harness.inc
 xload vout vdd 0 sar_load
@@ -56,6 +60,14 @@ echo "$&dac_step_mv" > dac_step.txt
 * calibration
 alterparam trim_step=0
 reset
-tran 5n 20.2u 0 5n
+tran 5n 24.3u 0 5n
 wrdata cal.dat v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+
+* offset after the wake-up, 1.5 us to 2 us after pd falls, against the same window before pd
+let deviation = v(vout) - v(vcm)
+meas tran deviation_before avg deviation from=19.75u to=20.25u
+meas tran deviation_wake avg deviation from=23.75u to=24.25u
+let offset_wake_mv = 1e3*abs(deviation_wake)/2
+let offset_wake_change_mv = 1e3*abs(deviation_wake - deviation_before)/2
+print offset_wake_mv offset_wake_change_mv
 .endc

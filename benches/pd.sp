@@ -1,0 +1,46 @@
+* pd: supply current of the driver in power-down, entered in the middle of a search
+
+vdd vdd 0 {vdd}
+* ibias and the logic have their own supplies, so i(vdd) is the driver's alone
+vlogic vlogic 0 {vdd}
+vib vib 0 {vdd}
+ib vib ibias 10u
+xvcm vcm 0 vcm_ref
+.include benches/harness.inc
+vsig sig 0 0.65
+rsig sig vin 50
+
+* pd rises at 1 us, while cal and preset are high
+vpd pdsrc 0 pwl(0 0 1u 0 1.001u {vdd})
+xpd pd pdsrc vlogic 0 sg13g2_buf_1
+
+xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det pd majortrim_top
+.include circuits/majortrim_top.sp
+xlogic t0 t1 t2 t3 t4 t5 cal preset vlogic 0 static_logic code=32 cal=1 preset=1
+xload vout vdd 0 sar_load
+
+.control
+set num_threads=1
+save i(vdd) v(ibias) v(pd) v(xdut.calg) v(xdut.presetg) v(vdd)
+tran 1n 3.2u
+
+* current from 2 us after pd
+meas tran idd_pd avg i(vdd) from=3.0u to=3.2u
+meas tran idd_on avg i(vdd) from=0.8u to=0.95u
+meas tran ibias_pd avg v(ibias) from=3.0u to=3.2u
+let idd_pd_ua = -1e6*idd_pd
+let idd_cal_ma = -1e3*idd_on
+let ibias_pd_mv = 1e3*ibias_pd
+print idd_pd_ua idd_cal_ma ibias_pd_mv
+
+* pd at the pin to cal and preset at the analog blocks
+let pd_level = v(pd)/v(vdd)
+let cal_level = v(xdut.calg)/v(vdd)
+let preset_level = v(xdut.presetg)/v(vdd)
+meas tran pd_rise when pd_level=0.5 rise=1
+meas tran cal_fall when cal_level=0.5 fall=1
+meas tran preset_fall when preset_level=0.5 fall=1
+let cal_gate_ns = 1e9*(cal_fall - pd_rise)
+let preset_gate_ns = 1e9*(preset_fall - pd_rise)
+print cal_gate_ns preset_gate_ns
+.endc
