@@ -15,6 +15,8 @@ array set size {
     XSH       {nmos 1    0.13 1}
     XSA       {nmos 1    0.13 1}
     XSB       {nmos 1    0.13 1}
+    XPO       {pmos 1    0.13 1}
+    XPD       {pmos 1    0.13 1}
     inverter  {nmos 0.5  0.13 1 pmos 1 0.13 1}
     unit      {nmos 0.5  8    1}
     RZ        {rppd 1    9}
@@ -478,12 +480,26 @@ foreach side {-1 1} {
     via 1 $x $y_switch
 }
 
+# power-down switches left of the first slice, XPO nearer to keep the O1 bus short
+set x_xpo [expr {$x_logic - 2.0}]
+set x_xpd [expr {$x_xpo - 1.6}]
+foreach name {XPO XPD} x [list $x_xpo $x_xpd] drain [list $y_o1 $y_d1] {
+    lassign [fingers $name] - w l
+    mos $name pmos $w $l 1 $x $y_pmos topc 0 botc 0 viasrc 0
+    rect poly [expr {$x - $l / 2.0}] [expr {$y_pmos + $w / 2.0}] [expr {$x + $l / 2.0}] $y_input
+    polycontact $x $y_input
+    rect m2 [expr {$x - 0.355}] [expr {$y_pmos - 0.3}] [expr {$x - 0.155}] $drain
+    rect m1 [expr {$x + 0.125}] $vdd_rail [expr {$x + 0.385}] $y_pmos
+}
+rect m1 [expr {$x_xpd - 0.13}] [expr {$y_input - 0.13}] [expr {$x_xpo + 0.13}] [expr {$y_input + 0.13}]
+set pin(PDB) [list m1 [expr {($x_xpd + $x_xpo) / 2.0}] $y_input]
+
 # well, tie and buses of the logic row
 rect nwell [expr {$left - 5.0}] [expr {$y5 - $half5 - 0.5}] [expr {$x_tgate + 2.0}] [expr {$y_pmos + 1.65}]
 ptap [expr {$left - 4.5}] [expr {$x_tgate + 1.5}] $y_tie
 stack 1 4 [expr {$left - 2.5}] $y_tie
-rect m2 [expr {$x_logic - 0.6}] [expr {$y_o1 - 0.15}] [expr {$x_tgate - 0.1}] [expr {$y_o1 + 0.15}]
-rect m2 [expr {$x_logic - 0.6}] [expr {$y_d1 - 0.15}] [expr {$x_logic + 20.5}] [expr {$y_d1 + 0.15}]
+rect m2 [expr {$x_xpo - 0.355}] [expr {$y_o1 - 0.15}] [expr {$x_tgate - 0.1}] [expr {$y_o1 + 0.15}]
+rect m2 [expr {$x_xpd - 0.355}] [expr {$y_d1 - 0.15}] [expr {$x_logic + 20.5}] [expr {$y_d1 + 0.15}]
 stack 2 4 $x_d1 $y_d1
 stack 2 4 $x_o1 $y_o1
 rect m4 [expr {$x_d1 - 0.5}] $top [expr {$x_d1 + 0.5}] $y_d1
@@ -622,7 +638,7 @@ set pin(GN) [list m4 [expr {$left - 1.0}] [expr {($y3 + $y4) / 2.0}]]
 set pin(VOUT) [list m4 $x_vout $y5]
 set pin(VBN) [list m4 $x_gap [expr {($y1 + $y2) / 2.0}]]
 set number 0
-foreach name {VDD VSS GP GN VOUT VBN VBD CAL PRESET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} {
+foreach name {VDD VSS GP GN VOUT VBN VBD CAL PRESET TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PDB} {
     lassign $pin($name) layer x y
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
