@@ -21,7 +21,7 @@ xload vout vdd 0 sar_load
 
 .control
 set num_threads=1
-save i(vdd) v(ibias) v(pd) v(xdut.calg) v(xdut.presetg) v(vdd)
+save i(vdd) v(ibias) v(xdut.calg) v(xdut.presetg) v(vdd)
 tran 1n 3.2u
 
 * current from 2 us after pd
@@ -33,14 +33,13 @@ let idd_cal_ma = -1e3*idd_on
 let ibias_pd_mv = 1e3*ibias_pd
 print idd_pd_ua idd_cal_ma ibias_pd_mv
 
-* pd at the pin to cal and preset at the analog blocks
-let pd_level = v(pd)/v(vdd)
-let cal_level = v(xdut.calg)/v(vdd)
-let preset_level = v(xdut.presetg)/v(vdd)
-meas tran pd_rise when pd_level=0.5 rise=1
-meas tran cal_fall when cal_level=0.5 fall=1
-meas tran preset_fall when preset_level=0.5 fall=1
-let cal_gate_ns = 1e9*(cal_fall - pd_rise)
-let preset_gate_ns = 1e9*(preset_fall - pd_rise)
+* time that cal and preset stay high at the analog blocks after pd rises at its buffer's input,
+* as an integral, so that it is measured even when they never fall
+let cal_high = v(xdut.calg) gt 0.5*v(vdd)
+let preset_high = v(xdut.presetg) gt 0.5*v(vdd)
+meas tran cal_high_time integ cal_high from=1u to=3.2u
+meas tran preset_high_time integ preset_high from=1u to=3.2u
+let cal_gate_ns = 1e9*cal_high_time
+let preset_gate_ns = 1e9*preset_high_time
 print cal_gate_ns preset_gate_ns
 .endc
