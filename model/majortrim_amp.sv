@@ -20,6 +20,7 @@ module majortrim_amp #(
   input  real        vin,
   input  logic       cal,
   input  logic       preset,
+  input  logic       pd,
   input  logic [5:0] trim,
   output real        vout,
   output logic       det
@@ -29,14 +30,20 @@ module majortrim_amp #(
   localparam real BETA = 1.0 / 3.0;
   localparam real DT   = DT_NS * 1e-9;
 
-  real a0, w_gb, w_p1, w_p2, slew;
-  real offset, vid, rate, stage1;
+  real  a0, w_gb, w_p1, w_p2, slew;
+  real  offset, vid, rate, stage1;
+  logic cal_core, preset_core, resting;
+
+  // pd gates cal and preset ahead of the core, as majortrim_pdgate does
+  assign cal_core    = cal && !pd;
+  assign preset_core = preset && !pd;
 
   // stage1 is the miller integrator's output referred to vout, stage1 = vout - vcm at dc
   initial begin
-    stage1 = 0.0;
-    vout   = 0.65;
-    det    = 1'b0;
+    stage1  = 0.0;
+    vout    = 0.65;
+    det     = 1'b0;
+    resting = 1'b0;
   end
 
   // offset at vin for the present code
@@ -50,32 +57,44 @@ module majortrim_amp #(
     w_p2 = 2.0 * PI * p2_hz;
     slew = slew_v_per_us * 1e6;
 
-    // differential input gp - gn
-    // while cal is high the series switch is open and gn sits at vcm, so the op amp compares its
-    // own offset, shifted by the half-step unit and the detector's decision bias
-    if (cal)
-      vid = 2.0 * BETA * (offset + 1e-3 * (half_step_mv + decision_bias_mv));
-    else
-      vid = 2.0 * BETA * offset - BETA * (vout - vcm) - (1.0 - BETA) * (vin - vcm);
+    // power-down holds vout with no integration, and the wake-up starts from rest at the held
+    // level, so the integrator and the second pole keep nothing from before
+    if (pd) begin
+      resting = 1'b1;
+      det     = 1'b0;
+    end else begin
+      if (resting) begin
+        stage1  = vout - vcm;
+        resting = 1'b0;
+      end
 
-    // first stage into the miller capacitor, as the pair's current over cc
-    // the pair's current follows tanh of its input and saturates at the tail current, so the
-    // slope is gb at small signal and the slew rate at large signal
-    rate   = slew * $tanh(w_gb * vid / slew);
-    stage1 = stage1 + (rate - w_p1 * stage1) * DT;
-    if (stage1 > vdd - vcm) stage1 = vdd - vcm;
-    if (stage1 < -vcm) stage1 = -vcm;
+      // differential input gp - gn
+      // while cal is high the series switch is open and gn sits at vcm, so the op amp compares its
+      // own offset, shifted by the half-step unit and the detector's decision bias
+      if (cal_core)
+        vid = 2.0 * BETA * (offset + 1e-3 * (half_step_mv + decision_bias_mv));
+      else
+        vid = 2.0 * BETA * offset - BETA * (vout - vcm) - (1.0 - BETA) * (vin - vcm);
 
-    // preset shorts the first-stage output to vout, which clears the integrator
-    if (preset)
-      stage1 = 0.0;
+      // first stage into the miller capacitor, as the pair's current over cc
+      // the pair's current follows tanh of its input and saturates at the tail current, so the
+      // slope is gb at small signal and the slew rate at large signal
+      rate   = slew * $tanh(w_gb * vid / slew);
+      stage1 = stage1 + (rate - w_p1 * stage1) * DT;
+      if (stage1 > vdd - vcm) stage1 = vdd - vcm;
+      if (stage1 < -vcm) stage1 = -vcm;
 
-    // second pole
-    vout = vcm + stage1 + (vout - vcm - stage1) * $exp(-w_p2 * DT);
-    if (vout > vdd) vout = vdd;
-    if (vout < 0.0) vout = 0.0;
+      // preset shorts the first-stage output to vout, which clears the integrator
+      if (preset_core)
+        stage1 = 0.0;
 
-    det = cal && (vout > vcm);
+      // second pole
+      vout = vcm + stage1 + (vout - vcm - stage1) * $exp(-w_p2 * DT);
+      if (vout > vdd) vout = vdd;
+      if (vout < 0.0) vout = 0.0;
+
+      det = cal_core && (vout > vcm);
+    end
   end
 
 endmodule
