@@ -24,7 +24,7 @@ module majortrim_cal (
   (* fsm_encoding = "none" *) state_t state;
   state_t     state_next;
   logic       en_meta, en_sync;
-  logic       pd_last, pd_seen, hold;
+  logic       pd_set, pd_last, pd_seen, hold;
   logic [5:0] held, held_next;
   logic [5:0] trim_next;
   logic [5:0] trial_bit, trial_bit_next;
@@ -41,12 +41,16 @@ module majortrim_cal (
     end
 
   // power-down
-  // pd acts unsynchronised as it rises, so the edge that first samples it takes no decision, since
-  // the core's detector is gated off at once. its fall is seen one edge late through pd_last,
-  // which then has a whole period to resolve before any decision reads it.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      pd_last <= 1'b0;
+  // pd is used unsynchronised as it rises, since the core's detector is gated off at once. it sets
+  // pd_last at once and the first edge that samples it low clears it, so a pulse that no edge
+  // samples high (short, or with the clock stopped) still costs a decision and a hold. that edge
+  // starts the hold, which gives pd_last a whole period to resolve. reset sets pd_last too, which
+  // no edge can see, because en_sync stays low for two edges after reset.
+  assign pd_set = pd || !rst_n;
+
+  always_ff @(posedge clk or posedge pd_set)
+    if (pd_set)
+      pd_last <= 1'b1;
     else
       pd_last <= pd;
 
