@@ -6,11 +6,11 @@ module majortrim_cal_reset_tb;
   localparam real SAMPLE_NS = 250.0;
   localparam real END_NS    = 100000.0;
 
-  // en and det stay unknown until the reset has been applied
+  // en, pd and det stay unknown until the reset has been applied
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       en;
-  logic       pd = 1'b0;
+  logic       pd;
   logic       det;
   logic [5:0] trim;
   logic       cal, preset, done;
@@ -56,6 +56,7 @@ module majortrim_cal_reset_tb;
     #10.0 rst_n = 1'b0;
     #290.0 rst_n = 1'b1;
     en  = 1'b0;
+    pd  = 1'b0;
     det = 1'b0;
     $display("after reset: trim %b cal %b preset %b done %b", trim, cal, preset, done);
 
@@ -73,6 +74,25 @@ module majortrim_cal_reset_tb;
     // a full search after it
     #4000.0 en = 1'b0;
     #6000.0 en = 1'b1;
+  end
+
+  // power-down in the first search, a short pulse between two edges, across en falling in the
+  // aborted search, across the reset, then 10 us pulses through the last search
+  initial begin
+    #9000.0 pd = 1'b1;
+    #4000.0 pd = 1'b0;
+    #2300.0 pd = 1'b1;
+    #300.0 pd = 1'b0;
+    #26400.0 pd = 1'b1;
+    #5000.0 pd = 1'b0;
+    #13000.0 pd = 1'b1;
+    #4000.0 pd = 1'b0;
+    #11500.0;
+    repeat (3) begin
+      pd = 1'b1;
+      #10000.0 pd = 1'b0;
+      #10000.0;
+    end
   end
 
   initial begin
