@@ -12,6 +12,12 @@ set_load 0.01 [all_outputs]
 # falling-edge flop, so it is released while the clock is low, as in the benches.
 set_input_delay -clock clk -min 10 [get_ports {en det}]
 set_input_delay -clock clk -max 1800 [get_ports {en det}]
+
+# pd is asynchronous to clk. it takes en's window so that its paths inside the block are timed,
+# which does not bound when pd may change.
+set_input_delay -clock clk -min 10 [get_ports pd]
+set_input_delay -clock clk -max 1800 [get_ports pd]
+
 set_input_delay -clock clk -clock_fall -min 10 [get_ports rst_n]
 set_input_delay -clock clk -clock_fall -max 800 [get_ports rst_n]
 
