@@ -13,8 +13,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -min 10 [get_ports {en det}]
 set_input_delay -clock clk -max 1800 [get_ports {en det}]
 
-# pd is asynchronous to clk. it takes en's window so that its paths inside the block are timed,
-# which does not bound when pd may change.
+# pd reaches the search registers unsynchronised, so that the edge that first samples it takes
+# no decision. the system must change it inside the same window as en and det, or a rising
+# edge could load part of a decision. its gating of cal and preset in the analog needs no clock.
 set_input_delay -clock clk -min 10 [get_ports pd]
 set_input_delay -clock clk -max 1800 [get_ports pd]
 

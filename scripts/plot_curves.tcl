@@ -1,8 +1,8 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas record.tcl]
 source [file join [file dirname [file normalize [info script]]] gnuplot.tcl]
 
-# the datasheet's curves from one corner of a sign-off run: the settle step, the loop gain and
-# the output noise density, each a small png beside its gnuplot script in build/plots
+# the datasheet's curves from one corner of a sign-off run: the settle step, the loop gain, the
+# output noise density and the wake-up from power-down, each a small png beside its gnuplot script in build/plots
 
 proc write_table {path rows} {
     set channel [open $path w]
@@ -84,5 +84,31 @@ set xlabel "frequency (Hz)"
 set ylabel "VOUT noise (nV/sqrt(Hz))"
 set title "closed-loop output noise, .noise estimate, extracted core (@STAMP@)"
 plot "@TABLE@" using 1:2 with lines lw 1.5 lc rgb "#1f4e99" notitle
+}]
+
+    # wake-up, time from pd falling
+    set record [record::load [file join $spec wake $corner wake.dat] time]
+    set rows {}
+    foreach time [record::column $record time] vout [record::column $record v(vout)] \
+            supply [record::column $record i(vdd)] {
+        if {$time >= 0.3e-6} {
+            lappend rows [format "%.6g %.6g %.6g" [expr {1e9 * ($time - 0.5e-6)}] $vout [expr {-1e3 * $supply}]]
+        }
+    }
+    write_table [file join $work wake_$corner.txt] $rows
+    gnuplot_png [file join $work wake_$corner.gp] [file join $out wake_$corner.png] [string map \
+        [list @TABLE@ [file join $work wake_$corner.txt] @STAMP@ $stamp] {
+set grid
+set multiplot layout 2,1 title "wake-up, VIN at 0.75 V, code 111111, extracted core (@STAMP@)"
+set xrange [-200:1000]
+set format x ""
+set lmargin 10
+set ylabel "VOUT (V)"
+plot "@TABLE@" using 1:2 with lines lw 1.5 lc rgb "#1f4e99" notitle
+set format x "%g"
+set xlabel "time after PD falls (ns)"
+set ylabel "VDD current (mA)"
+plot "@TABLE@" using 1:3 with lines lw 1.5 lc rgb "#a03020" notitle
+unset multiplot
 }]
 }

@@ -157,6 +157,21 @@ record::run signoff_tables {
         "VOUT recovery after DONE, worst (ns)"          ""             cal recovery_ns      max   1
     }
 
+    set power {
+        "VDD current 2 µs after PD, in a search (µA)"     "at most 1 (own)"    pd        idd_pd_ua             max   3
+        "VDD current 2 µs after PD, FSM frozen (µA)"      "at most 1 (own)"    pd_search idd_pd_ua             max   3
+        "IBIAS pin in power-down, 10 µA sunk (mV)"        ""                   pd        ibias_pd_mv           max   1
+        "CAL high at the blocks after PD (ns)"            "at most 20 (own)"   pd        cal_gate_ns           max   2
+        "PRESET high at the core after PD (ns)"           "at most 20 (own)"   pd        preset_gate_ns        max   2
+        "wake-up to 0.1%, code 111111 (ns)"               "at most 1000 (own)" wake      wake_ns               max   1
+        "wake-up with IBIAS 10% low (ns)"                 "printed only"       wake      wake_low_ibias_ns     max   1
+        "offset at VIN after the wake-up, worst (mV)"     "at most 1.5 (own)"  cal       offset_wake_mv        max   3
+        "offset change across power-down, worst (mV)"     "at most 0.1 (own)"  cal       offset_wake_change_mv max   3
+        "interrupted search, code against whole search"   "0 (own)"            pd_search code_change           max   0
+        "interrupted search, final code"                  ""                   pd_search code_interrupted      range 0
+        "interrupted search, DONE at the end"             "1 (own)"            pd_search done_after_wake       min   0
+    }
+
     set model {
         "A0, loaded by RF (dB)"                          ""                 model a0_db                  min   1
         "GB, where the loop gain is an integrator (MHz)" ""                 model gb_mhz                 min   1
@@ -204,6 +219,7 @@ record::run signoff_tables {
     append text [table $run "VDS − VDSAT with the loop closed (mV)" $headroom] \n\n
     append text [table $run "Shares of the output noise power (%)" $shares] \n\n
     append text [table $run "Calibration, 8 fixed-seed samples a corner" $calibration] \n\n
+    append text [table $run "Power-down, IBIAS and the logic on their own supplies" $power] \n\n
     append text [table $run "Real-number model, parameters and results" $model] \n\n
     append text [single $run "Calibration logic" $logic] \n
 
