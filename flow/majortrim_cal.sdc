@@ -14,10 +14,11 @@ set_input_delay -clock clk -min 10 [get_ports {en det}]
 set_input_delay -clock clk -max 1800 [get_ports {en det}]
 
 # pd reaches the search registers unsynchronised, so that the edge that first samples it takes
-# no decision. the system must change it inside the same window as en and det, or a rising
-# edge could load part of a decision. its gating of cal and preset in the analog needs no clock.
+# no decision. it must change at least 10 ns after a rising edge and 10 ns before the next, the
+# window timed here, or an edge could load part of a decision. its gating of cal and preset in
+# the analog needs no clock.
 set_input_delay -clock clk -min 10 [get_ports pd]
-set_input_delay -clock clk -max 1800 [get_ports pd]
+set_input_delay -clock clk -max 1990 [get_ports pd]
 
 set_input_delay -clock clk -clock_fall -min 10 [get_ports rst_n]
 set_input_delay -clock clk -clock_fall -max 800 [get_ports rst_n]
