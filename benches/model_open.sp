@@ -24,9 +24,10 @@ vshift vout sv dc {level}
 lservo sv gn 1e6
 cservo gn 0 1
 
-* the slew transients stop at fast_cold on their first steps (timestep too small, at vbn or at the
-* reference's capacitor) after reset re-solves the operating point; 1 tohm from every node to ground
-* lets them start and moves the slew rates by less than 0.3% at the other corners
+* the slew transients stop on their first steps (timestep too small, at vbn or at the reference's
+* capacitor) after reset re-solves the operating point, at fast_cold without a shunt and at
+* slow_cold with the power-down switches unless the step is held to 50 ps. 1 tohm from every node
+* to ground moves the slew rates by less than 0.3% at the other corners
 .option rshunt=1e12
 
 .control
@@ -51,7 +52,7 @@ print a0_db
 alterparam level=-0.2
 alterparam drive=0.2
 reset
-tran 0.1n 40n 0 0.1n
+tran 0.05n 40n 0 0.05n
 meas tran rise_low when v(vout)=0.55 rise=1
 meas tran rise_high when v(vout)=0.75 rise=1
 let slew_rise_v_per_us = 0.2e-6 / (rise_high - rise_low)
@@ -59,7 +60,7 @@ print slew_rise_v_per_us
 alterparam level=0.2
 alterparam drive=-0.2
 reset
-tran 0.1n 40n 0 0.1n
+tran 0.05n 40n 0 0.05n
 meas tran fall_high when v(vout)=0.75 fall=1
 meas tran fall_low when v(vout)=0.55 fall=1
 let slew_fall_v_per_us = 0.2e-6 / (fall_low - fall_high)

@@ -334,3 +334,21 @@ The first CI run on a fresh clone with an empty HOME (2026-12-25 17:52) failed i
 Cause. gnuplot 6.0 crashes when HOME is set but empty. The Makefile unset HOME for the plot targets it ran, but the tests call the table script directly, outside those targets.
 
 Fix. scripts/gnuplot.tcl, through which every plot and table script runs gnuplot, unsets HOME for gnuplot when it is empty, and the Makefile's own wrapper is gone. ``HOME= tclsh tests/run.tcl`` passes every test.
+
+A power-down that no clock edge sees
+------------------------------------
+
+The FSM bench with the first power-down logic (2026-12-25, real-number model at nominal tt parameters) gave a wrong code when PD rose 0.5 µs before the 4th edge and fell in the time step of that edge, so that the edge sampled it low: with an offset of 2.71 mV the MSB was decided on DET low, DONE rose on the 9th edge and the code was 011111 instead of 100110, 7 steps or about 3.4 mV at VIN. A PD held from edge 3 to edge 4 gave the same code. 497 checks of the final bench failed on that logic, all in runs where no rising edge sampled PD high (short pulses and a clock stopped during power-down).
+
+Cause. PD's last level was registered only on rising edges, so a pulse between two edges left no trace in the FSM. The core had gated CAL off during the integration half, the detector's input was clamped low, and the next edge decided on that level with no hold period, on a core that could still be waking up.
+
+Fix. PD sets pd_last at once, and the first rising edge that samples PD low clears it, so every power-down costs the decision in progress and one hold period with PRESET high, whether or not an edge saw PD high. Reset sets pd_last too. The 145 power-down runs of the FSM bench, short pulses and a stopped clock included, end with the code of the uninterrupted search.
+
+Model bench's slew run stopped at slow_cold
+-------------------------------------------
+
+The first sign-off run with the power-down switches (2026-12-25 19:43) stopped the model bench at slow_cold: the rising slew transient of benches/model_open.sp ended on its first step with "timestep too small" at VCM, the slew rate had no value, and the model's rows and the trim-polarity fault, which needs them, failed.
+
+Cause. The transient starts from the operating point that reset solves again with the servo's 1 F and 1 MH, which leaves the first steps stiff. The same deck had stopped at fast_cold before the 1 TΩ shunts were added, and the switches' small capacitances moved slow_cold onto the edge.
+
+Fix. Both slew transients hold their step to 50 ps. The slew rates at the four corners moved by less than 0.1% against the run of 17:41 (54.04 V/µs rising and 50.51 V/µs falling at slow_cold).
