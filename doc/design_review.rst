@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), and the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32). R28 to R31 belong to the power-down mode and to the drawing of the other blocks, which are not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
+The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), and the power-down mode as built was read against its benches (R33 to R35). R31 belongs to the drawing of the other blocks, which is not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 17:41 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 16:57 to 17:05 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 belong to work beyond the specification.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 @RUN@ (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 16:57 to 17:05 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R35 belong to work beyond the specification.
 
 Findings
 --------
@@ -26,12 +26,12 @@ Findings
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
      - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches: loop, the FSM bench, the model bench and LVS.
-     - CPU time of every bench at tt with the extracted core (run: overload 239 s, whole 156 s, kickback 149 s, model 126 s, settle 118 s, flow 69 s, cal 63 s, fsm 17 s, the others under 14 s each). The sign-off run of 17:41 took 14.8 minutes on 8 cores and 87 CPU-minutes for both configurations, model, logic, flow and the four faults included (run). The whole of CI on a fresh clone is timed in the closing note of each issue.
+     - CPU time of every bench at tt with the extracted core (run: overload 210 s, kickback 178 s, whole 143 s, settle 140 s, model 135 s, pd_search 127 s, cal 64 s, flow 63 s, wake 30 s, fsm 28 s, pd 21 s, the others under 13 s each). The sign-off run of 20:26 took 19.0 minutes on 8 cores and 119 CPU-minutes for both configurations, model, logic, flow and the five faults included (run). The whole of CI on a fresh clone is timed in the closing note of each issue.
    * - R3
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.
      - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units on their own gate line VBD. See R20 for how the half-step unit and the decision bias combine.
-     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.677 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.677 mV at slow_hot, 2.47 mV at most before trim). FSM bench over a swept offset (run: 0 failures of 24,353 checks, the final code against the rounded ideal code for 376 offsets among them).
+     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.638 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst @MMWORST@, @MMBEFORE@ at most before trim). FSM bench over a swept offset (run: 0 failures of 57,512 checks, the final code against the rounded ideal code for 376 offsets among them).
    * - R4
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
@@ -46,7 +46,7 @@ Findings
      - serious
      - EN on a clock edge leaves the synchroniser's choice to buffer delays, so the worst phase is never simulated and a late DONE can hide.
      - Edge table with DONE on the 9th edge, EN 30 ns after the buffered clock edge at 1 µs in cal and whole.
-     - cal prints done_us at every corner and sample (run: 17.97 µs). FSM bench with EN on an edge (sampled and missed), 1 ns after and mid-period (run: 0 failures of 24,353 checks).
+     - cal prints done_us at every corner and sample (run: 17.97 µs). FSM bench with EN on an edge (sampled and missed), 1 ns after and mid-period (run: 0 failures of 57,512 checks).
    * - R7
      - minor
      - d_cosim hands the first RST_N value to Verilator before its first evaluation, so a reset that starts low may never fire.
@@ -91,7 +91,7 @@ Findings
      - minor
      - EN falling during the last two decisions does not abort the search, because the synchroniser delays it by two edges.
      - Behaviour kept; the EN-to-abort latency is stated in the datasheet's trim procedure.
-     - FSM bench with EN falling at each of the last three decision edges, against the stated latency (run: 0 failures of 24,353 checks).
+     - FSM bench with EN falling at each of the last three decision edges, against the stated latency (run: 0 failures of 57,512 checks).
    * - R15
      - serious
      - ``make sim`` on a fresh clone with an empty HOME failed at its plot, because gnuplot was missing.
@@ -126,17 +126,17 @@ Findings
      - minor
      - While CAL is high VOUT is driven to a rail and the cascode sink's gate VBC, fed by a diode, is pulled with it; after DONE the output must recover before it is sampled.
      - None built. The datasheet asks for 1 µs after DONE before the first sample.
-     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 23.1 ns at fast_cold, and 29.7 ns at ff_85c_1v14_wcs at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
+     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 23.7 ns at fast_cold, and @XREC@ at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
    * - R22
      - minor
      - The balance condition S6/S4 = 2·S7/S5 is not held: the netlist gives S6/S4 = 5.14 against 2·S7/S5 = 5.56, so a systematic offset remains.
      - None needed: the trim removes it, and the mirror is sized for noise and headroom (see Deviations).
-     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.202 mV worst before trim, at fast_cold).
+     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.140 mV worst before trim, at fast_cold).
    * - R23
      - minor
      - The two-pole model settled the settle step in 37.5 ns where the extracted core took 32.6 ns at tt (15.2%, against the specification's 15%). The core's step overshoots and then undershoots, and the model's settling time was decided by a small undershoot at the edge of the band.
      - Short AC runs traced the undershoot to the zero of RZ and CC, which lifts the loop gain above an integrator near the crossover, not to VBC or the mirror node D1 (design failures, "The step's tail traced to the nulling zero"). The model bench now reads GB where the loop gain is still an integrator and p2 from the phase at the crossover. No pole-zero pair was added to the model, because none reproduced the transistors' ringing.
-     - model bench at every corner (run: 2.3% at tt, 33.0 ns against 32.3 ns; 23.7%, 10.4% and 10.9% at slow_cold, slow_hot and fast_cold, printed only).
+     - model bench at every corner (run: 2.3% at tt, 33.0 ns against 32.3 ns; 23.7%, 10.2% and 10.9% at slow_cold, slow_hot and fast_cold, printed only).
    * - R24
      - minor
      - The plan read the supply rejection at 1 MHz as the loop gain plus a CC : CGS6 divider. To hold VSG6 the loop must move O1 with VDD while VOUT stays put, so the first stage drives the ripple's current through CC and the rejection is about β·GB/f, far below 40 dB.
@@ -156,32 +156,47 @@ Findings
      - minor
      - The SAR's array is not always at the new level when its switch closes. From 0 V or VDD it kicks VOUT, and no bench showed the recovery.
      - None needed in the circuit. A kickback bench closes the sampling switch, driven through a standard-cell buffer, onto VOUT held at 0.45 V and 0.85 V with the array cleared to 0 V or charged to VDD.
-     - kickback at the four corners, the time until VOUT and the array are both within 0.1% of their level, held to 100 ns by the project's own row (run: 40.3, 43.4, 47.8 and 43.9 ns at tt, slow_cold, slow_hot and fast_cold, worst with the array from VDD onto 0.45 V).
+     - kickback at the four corners, the time until VOUT and the array are both within 0.1% of their level, held to 100 ns by the project's own row (run: 40.3, 43.4, 47.8 and 44.0 ns at tt, slow_cold, slow_hot and fast_cold, worst with the array from VDD onto 0.45 V).
    * - R28
      - serious
      - Power-down through the EN abort acts only after the synchroniser and not at all with the clock stopped, and the detector and the preset switch draw tens of microamperes while CAL and PRESET stay high.
-     - Not built yet: belongs to the power-down mode, which gates CAL and PRESET with PD inside majortrim_top.
-     - Not yet run: the FSM bench with PD in each decision period and with CLK stopped, and the power-down current 2 µs after PD.
+     - majortrim_pdgate gates CAL and PRESET with PD inside majortrim_top, with no clock. majortrim_cal reads PD without a synchroniser, so the edge that first samples PD takes no decision, none is taken while PD is high, and DONE does not rise.
+     - pd at every corner, with CAL and PRESET high at the pins (run: 0.119 µA at slow_hot, CAL and PRESET low at the blocks within 1.04 ns at slow_cold); the FSM bench with PD in each decision period, the last two included, and with CLK stopped (run: 0 failed checks); pd_search at every corner (run: 0.119 µA at slow_hot with the FSM frozen). The planted fault pd_gating_dropped, which ties the gate's second inputs to VDD, raises the pd current to 36.6 µA at tt (``signoff sim`` of pd with --schematic on a patched copy, 2026-12-25) and is caught by the sign-off run.
    * - R29
      - serious
      - A PD that aborts to IDLE with EN high restarts the search at every wake-up, so a wearable whose bursts start before DONE never calibrates.
-     - Not built yet: belongs to the power-down mode, in which PD freezes the search and retakes the interrupted decision after one decision period with PRESET high.
-     - Not yet run: the FSM bench with PD pulses of 10 µs from EN rising, and the whole circuit with PD mid-search.
+     - PD freezes the search (state, trial bit, trial code). After PD falls the FSM holds PRESET high for one whole period and then retakes the interrupted decision. EN rising during power-down starts the search after PD falls.
+     - FSM bench with PD 10 µs high and 10 µs low from EN rising over 33 offsets (run: DONE on edge 20, codes equal to the uninterrupted search); pd_search at every corner with PD rising 50 ns before the 8th edge and falling 10 µs later, 50 ns before an edge (run: code 33 in both searches at every corner, DONE high at the end and low while frozen).
    * - R30
      - minor
      - Every deck draws IBIAS from VDD, so a power-down current read on them includes 10 µA, and the wake-up time is set by IBIAS charging the gates on VBN and VBD.
-     - Not built yet: belongs to the power-down mode. The bias block of R32 changed the line: VBN is now driven by a diode at 40 µA from a PMOS mirror on VDD, which the power-down switches must also turn off.
-     - Not yet run: the power-down and wake-up benches at every corner, with IBIAS from its own source.
+     - The power-down benches feed IBIAS and the logic from their own supplies. The bias block's PMOS mirror of R32 is turned off by a switch on its gate. VBN is charged by the 40 µA line diode and recovers in well under the budget, and the wake-up is set by VBD's filter into the DAC's gates, not by VBN.
+     - pd and wake at every corner (run: 0.119 µA at slow_hot; wake-up 301.0 ns at slow_hot, and 297.6 ns at slow_hot with IBIAS 10% low).
    * - R31
      - minor
      - The noise bench names devices inside the gain, calsw and bias leaves, whose names change once those leaves are drawn and extracted.
      - Not built yet: belongs to the drawing of the leaves, after which their shares are read as remainders or from copies, as the core's are.
      - Not yet run: the noise bench with every leaf extracted.
+   * - R33
+     - serious
+     - A PD pulse between two clock edges, or a PD that stops the clock before the next edge, left no trace in the first power-down logic, whose record of PD was taken only on rising edges. The next edge decided on the detector that PD had gated off (design failures, "A power-down that no clock edge sees").
+     - PD sets its record at once, and the first edge that samples PD low clears it, so every power-down costs the decision in progress and one hold period.
+     - FSM bench with pulses that no edge samples and with the clock stopped low and high (run: 0 failed checks; the first logic failed 497 checks of the same bench).
+   * - R34
+     - minor
+     - PD reaches about 20 flip-flops of majortrim_cal unsynchronised. A PD edge inside their setup and hold window could load part of a decision, for example shift the trial bit but keep the untried code bit, or start a search with no trial bit left, which would never end.
+     - None in the logic, since a synchroniser would let the next edges decide on a gated detector (R28). The system must keep PD from 10 ns before to 10 ns after a rising CLK edge, for example by changing it on the falling edge, and the flow times PD against that window. The datasheet states the requirement under Burst-mode use.
+     - flow at its slow and fast corners with PD arriving 10 ns to 1990 ns after the edge (run: setup slack 8.89 and 9.57 at the slow and fast corners ns, hold 0.31 and 0.13 ns). Zero-delay simulation cannot show a split update, so the FSM bench covers only the two clean outcomes of a PD change on an edge.
+   * - R35
+     - minor
+     - During the wake-up VOUT leaves VIN's level and undershoots to about 0.14 V at tt before it settles, because M7 is biased before the loop pulls O1 down from VDD.
+     - None needed: the SAR must not sample during the wake-up in any case, and the datasheet says so. VOUT stays within the supply.
+     - wake at every corner (run: VOUT settles within 0.1% after at most 301.0 ns at slow_hot).
    * - R32
      - serious
      - Overload: the input drives VOUT into a rail for 0.5 µs and then back into range. Back from the low rail to 0.45 V the first bias block took 132.6 ns at slow_hot to settle within 0.1% (135.7 ns with VIN at VDD), because the gate charge of M7 kicked VBN, which recovered through about 9 kΩ into 6 pF to 9 pF of gate.
      - VBN is driven by a diode at four times IBIAS, fed from VDD through a cascoded 1:4 copy, and VBD is taken from the reference diode (design failures, "Overload recovery above 100 ns after the low rail"). The bias block adds 50 µA to the supply current.
-     - overload at every corner, each rail returned to 0.45 V and to 0.85 V with VIN at VDD or 0 V, held to 100 ns by the project's own row with VBN's and VBC's excursions printed (run: 65.7, 69.0, 73.4 and 66.1 ns at tt, slow_cold, slow_hot and fast_cold, VBN kicked by at most 21.0 mV) and at every crossing (run: 73.6 ns at ff_85c_1v14_wcs, VBN kicked by at most 21.3 mV).
+     - overload at every corner, each rail returned to 0.45 V and to 0.85 V with VIN at VDD or 0 V, held to 100 ns by the project's own row with VBN's and VBC's excursions printed (run: 65.8, 69.0, 73.4 and 66.2 ns at tt, slow_cold, slow_hot and fast_cold, VBN kicked by at most 21.0 mV) and at every crossing (run: 73.6 ns at ff_85c_1v14_wcs, VBN kicked by at most 21.3 mV).
 
 Supply rejection at 1 MHz
 -------------------------
@@ -243,6 +258,8 @@ The decision bias is carried as a term of the offset budget (about 0.6 of a DAC 
 The mirror M3, M4 is sized for noise and headroom rather than by the balance condition, and the systematic offset that this leaves is removed by the trim (R22).
 
 The bias block is no longer a plain mirror with no current from VDD. VBN is driven by a diode at four times IBIAS, fed from VDD through a cascoded 1:4 copy, so that the line recovers from an overload (R32). It adds 50 µA, so the supply current at tt is 0.429 mA against the plan's 0.4 mA for majortrim_top (the specification's limit is 0.6 mA), and the IBIAS pin sits at up to 0.76 V. This change has had only the reading in R24 to R32, not an independent review.
+
+The power-down mode follows the plan's section on power-down, in which PD freezes a search, and not its table of blocks, in which PD aborts a search like EN falling (R29). The gating of CAL and PRESET is a block of its own, majortrim_pdgate, which the plan's table does not list, and majortrim_cal reads PD without a synchroniser, which puts a timing requirement on the system (R34).
 
 The model takes GB where the loop gain is an integrator, not from the two-pole loop with the transistors' crossover and phase margin (R23).
 

@@ -1,6 +1,6 @@
 # majortrim
 
-majortrim is a self-calibrating inverting gain-of-two ADC driver for a 10-bit sampling SAR on IHP SG13G2. It is built from sg13_lv devices for a 1.14 V to 1.26 V supply over 0 °C to 85 °C, settles a 0.45 V to 0.85 V output step to 0.1% into the SAR's 2 pF sampling array, and trims its own input offset at every power-up.
+majortrim is a self-calibrating inverting gain-of-two ADC driver for a 10-bit sampling SAR on IHP SG13G2. It is built from sg13_lv devices for a 1.14 V to 1.26 V supply over 0 °C to 85 °C, settles a 0.45 V to 0.85 V output step to 0.1% into the SAR's 2 pF sampling array, and trims its own input offset at every power-up. A power-down pin turns the driver off between conversion bursts and keeps the trim code.
 
 The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirror load, a PMOS common-source second stage with a cascoded NMOS sink, an rppd nulling resistor and a cap_cmim Miller capacitor. A 6-bit current-steering DAC on the first-stage load cancels the offset. A SystemVerilog successive-approximation FSM finds the code while transmission gates open the loop and an inverter level detector reads the output.
 
@@ -15,7 +15,7 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
                          ^ CAL               | PRESET, DAC    |      |
                          |                   +----------------+      |
                          |                      ^ TRIM[5:0]  ^ VBN, VBD
- CLK, RST_N, EN    +-----+---------+            | PRESET     |        +--------+
+ CLK,RST_N,EN,PD   +-----+---------+            | PRESET     |        +--------+
  ----------------->| majortrim_cal |------------+       +----+---+    | detect |
                    | (FSM)         |<-- DET ------------| bias   |    +---+----+
                    +---------------+                    +--------+        |
@@ -24,12 +24,12 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
 
 ## Results
 
-The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 17:41 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
+The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 @RUN@ (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
 
 | row | limit | worst | source | where | status |
 |---|---|---|---|---|---|
-| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 42.7 ns | extracted core | slow_hot | met |
-| settling, stretch | at most 60 ns | 42.7 ns | extracted core | slow_hot | met |
+| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 42.6 ns | extracted core | slow_hot | met |
+| settling, stretch | at most 60 ns | 42.6 ns | extracted core | slow_hot | met |
 | phase margin, β = 1/3 | at least 55° | 58.9° | extracted core | fast_cold | met |
 | open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | extracted core | slow_hot | met |
 | open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.9 dB | extracted core | slow_hot | met |
@@ -37,24 +37,30 @@ The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and
 | PSRR at 1 MHz, stretch | at least 40 dB | 28.3 dB | extracted core | slow_hot | missed, out of reach (pending) |
 | supply current, calibration idle | at most 0.6 mA | 0.429 mA | extracted core | tt | met |
 | done time after EN | at most 20 µs | 17.97 µs | extracted core | every corner | met |
-| offset after calibration, referred to VIN | at most 1.5 mV | 0.677 mV | extracted core | slow_hot | met |
-| offset before trim, printed only | none | 1.202 mV | extracted core | fast_cold | printed |
-| whole circuit at typical, settling | at most 100 ns | 38.2 ns | extracted core | tt | met |
+| offset after calibration, referred to VIN | at most 1.5 mV | 0.638 mV | extracted core | slow_hot | met |
+| offset before trim, printed only | none | 1.140 mV | extracted core | fast_cold | printed |
+| whole circuit at typical, settling | at most 100 ns | 38.3 ns | extracted core | tt | met |
 | whole circuit at every corner, settling | at most 100 ns | 43.2 ns | extracted core | slow_cold | met |
 | VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 62.7 mV (M7 at VOUT = 0.45 V) | extracted core | slow_cold | met |
 | M7C out of triode on the falling step (own row) | above 0 mV | 60.4 mV | extracted core | slow_hot | met |
 | recovery from an overload into either rail, 0.1% (own row) | at most 100 ns | 73.4 ns | extracted core | slow_hot | met |
 | SAR kickback, array from 0 V or VDD, 0.1% (own row) | at most 100 ns | 47.8 ns | extracted core | slow_hot | met |
+| VDD current 2 µs after PD, in a search (own rows) | at most 1 µA | 0.119 µA | extracted core | slow_hot | met |
+| CAL and PRESET off at the analog blocks after PD (own rows) | at most 20 ns | 1.04 ns | extracted core | slow_cold | met |
+| wake-up, VOUT within 0.1% after PD falls (own row) | at most 1000 ns | 301.0 ns | extracted core | slow_hot | met |
+| offset after a power-down and wake-up (own row) | at most 1.5 mV | 0.638 mV | extracted core | slow_hot | met |
+| offset change across the power-down (own row) | at most 0.1 mV | below 0.001 mV | extracted core | every corner | met |
+| search interrupted by PD, code against the whole search (own row) | equal | equal (code 33), DONE raised | extracted core with the FSM | every corner | met |
 | model against transistors, settle step | at most 15% | 2.3% (33.0 ns against 32.3 ns) | model and extracted core | tt | met |
 | model, random steps carried | at least 10,000 | 10,000 | model | every corner | met |
 | model, residual of the calibration sweep | at most 1.5 mV | 0.606 mV | model with the FSM | slow_hot | met |
-| FSM bench, failed checks | 0 | 0 of 24,353 checks | FSM on the model | | met |
+| FSM bench, failed checks | 0 | 0 of 57,512 checks | FSM on the model | | met |
 | reset test, unknown outputs | 0 | 0 of 3,600 sampled bits | FSM, Icarus | | met |
 | flow, routing and antenna violations | 0 | 0 | FSM, OpenROAD | | met |
-| flow, worst slack at the slow and fast corners | at least 0 ns | 0.286 ns and 0.119 ns (hold) | FSM, OpenROAD | | met |
+| flow, worst slack at the slow and fast corners | at least 0 ns | 0.31 ns and 0.13 ns (hold) | FSM, OpenROAD | | met |
 | core layout (signoff/core.toml) | DRC clean, LVS match | 0 errors, match, 13,324 µm² | drawn core | | met |
 
-Both configurations end with SIGNOFF PASS: every binding row is met, and the three planted faults of signoff/majortrim.toml and the one of signoff/core.toml are caught. The PSRR stretch row, which gates nothing, is missed at every corner and stands in signoff/pending as out of reach, with its best figure, three recorded attempts and the analysis behind it (doc/failures.rst, "Supply rejection at 1 MHz below 40 dB").
+Both configurations end with SIGNOFF PASS: every binding row is met, and the four planted faults of signoff/majortrim.toml and the one of signoff/core.toml are caught. The PSRR stretch row, which gates nothing, is missed at every corner and stands in signoff/pending as out of reach, with its best figure, three recorded attempts and the analysis behind it (doc/failures.rst, "Supply rejection at 1 MHz below 40 dB").
 
 ## Use
 
