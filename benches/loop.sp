@@ -10,7 +10,7 @@ rsig sig vin 50
 * top wired by hand so the loop can be broken between calsw and core
 xbias ibias vbn vbd 0 vdd vdd 0 majortrim_bias
 xgain vin x vout 0 majortrim_gain
-xcalsw x fb gp vcm cal vdd 0 majortrim_calsw
+xcalsw x fb gp vcm cal 0 vdd vdd 0 majortrim_calsw
 xcore vdd 0 gp in vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 vdd majortrim_core
 xdet vout det cal vdd 0 majortrim_detect
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic

@@ -11,7 +11,7 @@ rsig sig vin 50
 .param vos=0
 xbias ibias vbn vbd 0 vdd vdd 0 majortrim_bias
 xgain vin x vout 0 majortrim_gain
-xcalsw x gn gs vcm cal vdd 0 majortrim_calsw
+xcalsw x gn gs vcm cal 0 vdd vdd 0 majortrim_calsw
 vos gp gs dc {vos}
 xcore vdd 0 gp gn vout vbn vbd cal preset t0 t1 t2 t3 t4 t5 vdd majortrim_core
 xdet vout det cal vdd 0 majortrim_detect
