@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), and the power-down mode as built was read against its benches (R33 to R35). R31 belongs to the drawing of the other blocks, which is not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
+The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), and the power-down mode as built was read against its benches and the crossings (R33 to R36). R31 belongs to the drawing of the other blocks, which is not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 @RUN@ (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 16:57 to 17:05 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R35 belong to work beyond the specification.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 21:22 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 16:57 to 17:05 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R36 belong to work beyond the specification.
 
 Findings
 --------
@@ -26,12 +26,12 @@ Findings
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
      - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches: loop, the FSM bench, the model bench and LVS.
-     - CPU time of every bench at tt with the extracted core (run: overload 210 s, kickback 178 s, whole 143 s, settle 140 s, model 135 s, pd_search 127 s, cal 64 s, flow 63 s, wake 30 s, fsm 28 s, pd 21 s, the others under 13 s each). The sign-off run of 20:26 took 19.0 minutes on 8 cores and 119 CPU-minutes for both configurations, model, logic, flow and the five faults included (run). The whole of CI on a fresh clone is timed in the closing note of each issue.
+     - CPU time of every bench at tt with the extracted core (run: overload 210 s, kickback 178 s, whole 143 s, settle 140 s, model 135 s, pd_search 127 s, cal 64 s, flow 63 s, wake 30 s, fsm 28 s, pd 21 s, the others under 13 s each). The sign-off run of 21:22 took 18.6 minutes on 8 cores and 115 CPU-minutes for both configurations, model, logic, flow and the five faults included (run). The whole of CI on a fresh clone is timed in the closing note of each issue.
    * - R3
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.
      - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units on their own gate line VBD. See R20 for how the half-step unit and the decision bias combine.
-     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.638 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst @MMWORST@, @MMBEFORE@ at most before trim). FSM bench over a swept offset (run: 0 failures of 57,512 checks, the final code against the rounded ideal code for 376 offsets among them).
+     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.606 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst @MMWORST@, @MMBEFORE@ at most before trim). FSM bench over a swept offset (run: 0 failures of 57,512 checks, the final code against the rounded ideal code for 376 offsets among them).
    * - R4
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
@@ -126,17 +126,17 @@ Findings
      - minor
      - While CAL is high VOUT is driven to a rail and the cascode sink's gate VBC, fed by a diode, is pulled with it; after DONE the output must recover before it is sampled.
      - None built. The datasheet asks for 1 µs after DONE before the first sample.
-     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 23.7 ns at fast_cold, and @XREC@ at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
+     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.5 ns at fast_cold, and @XREC@ at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
    * - R22
      - minor
      - The balance condition S6/S4 = 2·S7/S5 is not held: the netlist gives S6/S4 = 5.14 against 2·S7/S5 = 5.56, so a systematic offset remains.
      - None needed: the trim removes it, and the mirror is sized for noise and headroom (see Deviations).
-     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.140 mV worst before trim, at fast_cold).
+     - offset_before_mv at every corner with nominal devices on whole (run) and over 8 samples on cal (run: 1.538 mV worst before trim, at slow_cold).
    * - R23
      - minor
      - The two-pole model settled the settle step in 37.5 ns where the extracted core took 32.6 ns at tt (15.2%, against the specification's 15%). The core's step overshoots and then undershoots, and the model's settling time was decided by a small undershoot at the edge of the band.
      - Short AC runs traced the undershoot to the zero of RZ and CC, which lifts the loop gain above an integrator near the crossover, not to VBC or the mirror node D1 (design failures, "The step's tail traced to the nulling zero"). The model bench now reads GB where the loop gain is still an integrator and p2 from the phase at the crossover. No pole-zero pair was added to the model, because none reproduced the transistors' ringing.
-     - model bench at every corner (run: 2.3% at tt, 33.0 ns against 32.3 ns; 23.7%, 10.2% and 10.9% at slow_cold, slow_hot and fast_cold, printed only).
+     - model bench at every corner (run: 2.3% at tt, 33.0 ns against 32.3 ns; 23.7%, 10.1% and 10.9% at slow_cold, slow_hot and fast_cold, printed only).
    * - R24
      - minor
      - The plan read the supply rejection at 1 MHz as the loop gain plus a CC : CGS6 divider. To hold VSG6 the loop must move O1 with VDD while VOUT stays put, so the first stage drives the ripple's current through CC and the rejection is about β·GB/f, far below 40 dB.
@@ -161,7 +161,7 @@ Findings
      - serious
      - Power-down through the EN abort acts only after the synchroniser and not at all with the clock stopped, and the detector and the preset switch draw tens of microamperes while CAL and PRESET stay high.
      - majortrim_pdgate gates CAL and PRESET with PD inside majortrim_top, with no clock. majortrim_cal reads PD without a synchroniser, so the edge that first samples PD takes no decision, none is taken while PD is high, and DONE does not rise.
-     - pd at every corner, with CAL and PRESET high at the pins (run: 0.119 µA at slow_hot, CAL and PRESET low at the blocks within 1.04 ns at slow_cold); the FSM bench with PD in each decision period, the last two included, and with CLK stopped (run: 0 failed checks); pd_search at every corner (run: 0.119 µA at slow_hot with the FSM frozen). The planted fault pd_gating_dropped, which ties the gate's second inputs to VDD, raises the pd current to 36.6 µA at tt (``signoff sim`` of pd with --schematic on a patched copy, 2026-12-25) and is caught by the sign-off run.
+     - pd at every corner, with CAL and PRESET high at the pins (run: 0.078 µA at slow_hot, CAL and PRESET low at the blocks within 1.67 ns at slow_cold); the FSM bench with PD in each decision period, the last two included, and with CLK stopped (run: 0 failed checks); pd_search at every corner (run: 0.078 µA at slow_hot with the FSM frozen). The planted fault pd_gating_dropped, which ties the gate's second inputs to VDD, raises the pd current to 36.6 µA at tt (``signoff sim`` of pd with --schematic on a patched copy, 2026-12-25) and is caught by the sign-off run.
    * - R29
      - serious
      - A PD that aborts to IDLE with EN high restarts the search at every wake-up, so a wearable whose bursts start before DONE never calibrates.
@@ -171,7 +171,7 @@ Findings
      - minor
      - Every deck draws IBIAS from VDD, so a power-down current read on them includes 10 µA, and the wake-up time is set by IBIAS charging the gates on VBN and VBD.
      - The power-down benches feed IBIAS and the logic from their own supplies. The bias block's PMOS mirror of R32 is turned off by a switch on its gate. VBN is charged by the 40 µA line diode and recovers in well under the budget, and the wake-up is set by VBD's filter into the DAC's gates, not by VBN.
-     - pd and wake at every corner (run: 0.119 µA at slow_hot; wake-up 301.0 ns at slow_hot, and 297.6 ns at slow_hot with IBIAS 10% low).
+     - pd and wake at every corner (run: 0.078 µA at slow_hot; wake-up 301.1 ns at slow_hot, and 297.7 ns at slow_hot with IBIAS 10% low).
    * - R31
      - minor
      - The noise bench names devices inside the gain, calsw and bias leaves, whose names change once those leaves are drawn and extracted.
@@ -191,7 +191,12 @@ Findings
      - minor
      - During the wake-up VOUT leaves VIN's level and undershoots to about 0.14 V at tt before it settles, because M7 is biased before the loop pulls O1 down from VDD.
      - None needed: the SAR must not sample during the wake-up in any case, and the datasheet says so. VOUT stays within the supply.
-     - wake at every corner (run: VOUT settles within 0.1% after at most 301.0 ns at slow_hot).
+     - wake at every corner (run: VOUT settles within 0.1% after at most 301.1 ns at slow_hot).
+   * - R36
+     - minor
+     - With D1 and O1 held at VDD and the pair's gates at VCM, the input pair stayed on in power-down and the tail rose to 0.62 V, where M5 leaked about 0.76 µA at ff and 85 °C, so the pd bench gave 1.07 µA at those crossings (design failures, "Power-down current above 1 µA at ff, 85 °C").
+     - The series and GP switches open in power-down and GN and GP are pulled to VSS, so the pair is off in series with the tail.
+     - pd at every corner (run: 0.078 µA at slow_hot) and at every crossing, where the figure is printed (run: @XIDD@).
    * - R32
      - serious
      - Overload: the input drives VOUT into a rail for 0.5 µs and then back into range. Back from the low rail to 0.45 V the first bias block took 132.6 ns at slow_hot to settle within 0.1% (135.7 ns with VIN at VDD), because the gate charge of M7 kicked VBN, which recovered through about 9 kΩ into 6 pF to 9 pF of gate.
@@ -251,7 +256,7 @@ The input pair has no cascodes, because the cascoded stack cannot fit at 1.14 V 
 
 The first stage runs at 90 µA rather than the planned current, for gm1 against noise, and CC is 1.5 pF with RZ of 9 squares of rppd. RIN and RF are 4 kΩ and 8 kΩ, lowered for noise (R11).
 
-The GP calibration switch is four times wider than the first cut's, for the noise of the always-on switch.
+The GP calibration switch is four times wider than the first cut's, for the noise of the switch, which is on whenever PD is low and opens in power-down (R36).
 
 The decision bias is carried as a term of the offset budget (about 0.6 of a DAC step at VIN) rather than removed (R13, R20).
 

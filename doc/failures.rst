@@ -352,3 +352,12 @@ The first sign-off run with the power-down switches (2026-12-25 19:43) stopped t
 Cause. The transient starts from the operating point that reset solves again with the servo's 1 F and 1 MH, which leaves the first steps stiff. The same deck had stopped at fast_cold before the 1 TΩ shunts were added, and the switches' small capacitances moved slow_cold onto the edge.
 
 Fix. Both slew transients hold their step to 50 ps. The slew rates at the four corners moved by less than 0.1% against the run of 17:41 (54.04 V/µs rising and 50.51 V/µs falling at slow_cold).
+
+Power-down current above 1 µA at ff, 85 °C
+-------------------------------------------
+
+The first crossing run with the power-down mode (``make crossings SWEEP_JOBS=8``, 2026-12-25 20:36 to 20:57) gave 1.07 µA on the pd bench at ff_85c_1v14_bcs and ff_85c_1v14_wcs, against the project's 1 µA, while the four sign-off corners gave at most 0.12 µA.
+
+Cause. The power-down switches hold D1 and O1 at VDD, and the input pair's gates stayed at VCM through the series and GP switches, so M1 and M2 were on and the tail rose to 0.62 V. M5, with its gate at VSS, then leaked about 0.76 µA at that drain voltage (a copy of M5 at the schematic's size in a scratch deck of the crossing), because the lv NMOS leaks about 5 nA/µm at ff and 85 °C. Splitting the supply current by block put 0.97 µA of the 1.11 µA in the core.
+
+Fix. In power-down the series and GP switches open and two small NMOS switches pull GN and GP to VSS, so the pair is off in series with the tail (the tail fell to 65 mV in the scratch deck). The pd bench then gave 0.745 µA at ff_85c_1v14_bcs and 0.024 µA at tt, with the phase margin at fast_cold (58.9°), the noise at slow_cold (0.346 mV) and the wake-up at slow_hot (301 ns) unchanged. The rest is subthreshold leakage of the long NMOS devices (M5 with the pair off, M7, the DAC units) and of M6, which no switch of this size removes.

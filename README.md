@@ -24,7 +24,7 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
 
 ## Results
 
-The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch and detector blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 @RUN@ (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
+The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch, detector and power-down gate blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 21:22 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
 
 | row | limit | worst | source | where | status |
 |---|---|---|---|---|---|
@@ -37,18 +37,18 @@ The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and
 | PSRR at 1 MHz, stretch | at least 40 dB | 28.3 dB | extracted core | slow_hot | missed, out of reach (pending) |
 | supply current, calibration idle | at most 0.6 mA | 0.429 mA | extracted core | tt | met |
 | done time after EN | at most 20 µs | 17.97 µs | extracted core | every corner | met |
-| offset after calibration, referred to VIN | at most 1.5 mV | 0.638 mV | extracted core | slow_hot | met |
-| offset before trim, printed only | none | 1.140 mV | extracted core | fast_cold | printed |
+| offset after calibration, referred to VIN | at most 1.5 mV | 0.606 mV | extracted core | slow_hot | met |
+| offset before trim, printed only | none | 1.538 mV | extracted core | slow_cold | printed |
 | whole circuit at typical, settling | at most 100 ns | 38.3 ns | extracted core | tt | met |
 | whole circuit at every corner, settling | at most 100 ns | 43.2 ns | extracted core | slow_cold | met |
 | VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 62.7 mV (M7 at VOUT = 0.45 V) | extracted core | slow_cold | met |
 | M7C out of triode on the falling step (own row) | above 0 mV | 60.4 mV | extracted core | slow_hot | met |
 | recovery from an overload into either rail, 0.1% (own row) | at most 100 ns | 73.4 ns | extracted core | slow_hot | met |
 | SAR kickback, array from 0 V or VDD, 0.1% (own row) | at most 100 ns | 47.8 ns | extracted core | slow_hot | met |
-| VDD current 2 µs after PD, in a search (own rows) | at most 1 µA | 0.119 µA | extracted core | slow_hot | met |
-| CAL and PRESET off at the analog blocks after PD (own rows) | at most 20 ns | 1.04 ns | extracted core | slow_cold | met |
-| wake-up, VOUT within 0.1% after PD falls (own row) | at most 1000 ns | 301.0 ns | extracted core | slow_hot | met |
-| offset after a power-down and wake-up (own row) | at most 1.5 mV | 0.638 mV | extracted core | slow_hot | met |
+| VDD current 2 µs after PD, in a search (own rows) | at most 1 µA | 0.078 µA | extracted core | slow_hot | met |
+| CAL and PRESET off at the analog blocks after PD (own rows) | at most 20 ns | 1.67 ns | extracted core | slow_cold | met |
+| wake-up, VOUT within 0.1% after PD falls (own row) | at most 1000 ns | 301.1 ns | extracted core | slow_hot | met |
+| offset after a power-down and wake-up (own row) | at most 1.5 mV | 0.606 mV | extracted core | slow_hot | met |
 | offset change across the power-down (own row) | at most 0.1 mV | below 0.001 mV | extracted core | every corner | met |
 | search interrupted by PD, code against the whole search (own row) | equal | equal (code 33), DONE raised | extracted core with the FSM | every corner | met |
 | model against transistors, settle step | at most 15% | 2.3% (33.0 ns against 32.3 ns) | model and extracted core | tt | met |
