@@ -171,7 +171,7 @@ PD high turns the driver off between conversion bursts. Inside majortrim_top a g
    * - change of that offset across the power-down
      - below 0.001 mV at every corner
 
-Every corner is in the table "Power-down, IBIAS and the logic on their own supplies" under Electrical characteristics. The wake-up is set by the DAC's gate line, which the filter resistor of VBD charges with a time constant near 80 ns. At code 111111 the DAC's current differs most between the two sides, so the time is longest there. Before it settles, VOUT swings down from VIN's level and undershoots to about 0.14 V at tt, because the sink M7 is biased before the loop has pulled O1 down from VDD.
+Every corner is in the table "Power-down, IBIAS and the logic on their own supplies" under Electrical characteristics. The wake-up is set by the DAC's gate line, whose filter resistor charges the DAC's gates with a time constant of roughly 80 ns (estimated from the resistor and the gate area). At code 111111 the DAC's current differs most between the two sides, so the time is longest there. Before it settles, VOUT swings down from VIN's level and undershoots to about 0.14 V at tt, because the sink M7 is biased before the loop has pulled O1 down from VDD.
 
 .. figure:: wake_tt.png
 
@@ -197,10 +197,10 @@ A search that PD interrupts freezes. Its state, trial bit, trial code and held c
    * - event
      - majortrim_cal
    * - PD rises
-     - no output moves. CAL and PRESET fall at the analog blocks within a nanosecond, and DET goes low
-   * - every edge with PD high, and the first edge after a PD pulse that no edge saw high
+     - no output moves. CAL and PRESET fall at the analog blocks within 2 ns, and DET goes low
+   * - every edge with PD high
      - no decision. PRESET is high until A + 1.5 T
-   * - A
+   * - A, also after a PD pulse that no edge saw high
      - no decision. PRESET stays high through the whole period A to A + 1
    * - A + 1
      - no decision. PRESET stays high for the first half of the period, as in every decision period
