@@ -140,7 +140,7 @@ DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN aga
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (fast_cold, sign-off run of 2026-12-25 21:22) and 29.7 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 17:05), both with the extracted core.
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (fast_cold, sign-off run of 2026-12-25 21:22) and 29.0 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 21:42), both with the extracted core.
 
 A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.60 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.2 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off, crossing and mismatch runs of 2026-12-25 (by 0.59 to 0.70 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
@@ -279,7 +279,7 @@ The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 16:57 to 17:05 (``make crossings SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 21:22) met every binding row and every row of the project's own at every crossing. The closest were the phase margin (59.5° at ff_0c_1v14_bcs), the noise (0.343 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C at VOUT = 0.45 V (54.1 mV at ff_85c_1v14_bcs) and of M7 (62.6 mV at ss_0c_1v14_bcs), and the settling (46.5 ns at ff_85c_1v14_wcs). On the falling step M7C kept 29.9 mV over its VDSAT at ff_85c_1v14_bcs, the least of any corner or crossing, and the overload recovery took at most 73.6 ns (ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.817 mV at ff_85c_1v14_wcs, codes 32 to 35, recovery after DONE at most 29.7 ns). The PSRR stretch row missed at every crossing (29.0 dB to 32.9 dB), as at the four corners.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 21:22 to 21:42 (``make crossings SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 21:22) met every binding row and every row of the project's own at every crossing. The closest were the phase margin (59.2° at ff_0c_1v14_bcs), the noise (0.339 mV at ss_85c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C at VOUT = 0.45 V (54.4 mV at ff_85c_1v14_bcs) and of M7 (63.0 mV at ss_0c_1v14_bcs), and the settling (46.1 ns at ff_85c_1v14_wcs). On the falling step M7C kept 36.6 mV over its VDSAT at ff_85c_1v14_bcs, the least of any corner or crossing, and the overload recovery took at most 74.1 ns (ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.774 mV at ff_85c_1v14_wcs, codes 29 to 35, recovery after DONE at most 29.0 ns). The power-down current was at most 0.751 µA (ff_85c_1v14_bcs), nearly all of it leakage of the fast devices at 85 °C, and the IBIAS pin sat at 6.4 mV to 9.3 mV in power-down. The PSRR stretch row missed at every crossing (28.7 dB to 32.7 dB), as at the four corners.
 
 .. include:: crossings.rst.inc
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), and the power-down mode as built was read against its benches and the crossings (R33 to R36). R31 belongs to the drawing of the other blocks, which is not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 21:22 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 16:57 to 17:05 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R36 belong to work beyond the specification.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 21:22 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 21:22 to 21:42 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R36 belong to work beyond the specification.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - serious
      - With β = 1/3 and 2.2 pF of load, the wide M6 that the balance condition asks for makes C1 large, so p2 is only 1.4 to 1.8 β·GB and the phase margin falls to 48° at tt and fast_cold. A short M6 cannot also give a 30 dB second stage.
      - I6 = I7 = 250 µA, M6 at L = 0.8 µm, RZ in rppd (9 squares), CC's bottom plate on VOUT, and the gain from a cascoded NMOS sink (M7C) instead of the input cascodes of the first cut (see R12).
-     - loop at every corner (run: 58.9° worst, at fast_cold, extracted) and at every crossing (run: 59.5° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 90 MHz to 137 MHz at the corners, extracted).
+     - loop at every corner (run: 58.9° worst, at fast_cold, extracted) and at every crossing (run: 59.2° worst, at ff_0c_1v14_bcs); openloop prints p2_mhz and both stage gains (run: p2 89 MHz to 137 MHz at the corners, extracted).
    * - R2
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
@@ -41,7 +41,7 @@ Findings
      - serious
      - The DAC unit is fixed by IBIAS while gm1 rises at cold, so at fast_cold the trim range shrinks below the ±12 mV that the model sweep asks for.
      - Range sized for at least ±10 mV at VIN at the corner with the smallest step, and the model sweeps ±10 mV.
-     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.41 mV to −0.56 mV at the corners, −0.41 mV to −0.60 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench sweeps the offset over ±10 mV and prints cal_residual_mv (run: 0.415 mV to 0.606 mV over the four corners, worst at slow_hot, model with the FSM).
+     - cal prints dac_step_mv, the step at VIN between operating points at codes 32 and 33 (run: −0.41 mV to −0.58 mV at the corners, −0.41 mV to −0.62 mV at the crossings, so at least ±31 steps give at least ±12 mV at VIN). The model bench sweeps the offset over ±10 mV and prints cal_residual_mv (run: 0.415 mV to 0.606 mV over the four corners, worst at slow_hot, model with the FSM).
    * - R6
      - serious
      - EN on a clock edge leaves the synchroniser's choice to buffer delays, so the worst phase is never simulated and a late DONE can hide.
@@ -76,17 +76,17 @@ Findings
      - serious
      - Noise at slow transistors with best-case passives: 0.396 mV and 0.390 mV on the first cut, a 1% margin against 0.4 mV.
      - First stage at 90 µA with the pair at 108 µm/1.2 µm, RIN and RF lowered to 4 kΩ and 8 kΩ, CC 1.5 pF. The target is 0.38 mV (5% margin) at every corner and crossing.
-     - noise at the four corners (run: 0.314, 0.346, 0.341 and 0.304 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.343 mV worst, at ss_0c_1v14_bcs).
+     - noise at the four corners (run: 0.314, 0.346, 0.341 and 0.304 mV at tt, slow_cold, slow_hot and fast_cold, extracted) and at every crossing, the slow ones with bcs passives included (run: 0.339 mV worst, at ss_85c_1v14_bcs).
    * - R12
      - serious
      - First-stage stack at 1.14 V and 85 °C: the input cascode M1C in triode, and only 14 mV to 20 mV of margin for M1 and M2.
      - Analysis showed that the cascoded stack cannot fit at 1.14 V with VCM at 0.65 V (design failures, "Input cascodes in triode at 85 °C"). The input cascodes are gone, the pair runs at L = 1.2 µm, and the gain comes from a cascoded NMOS sink M7C in the second stage, whose gate VBC is a diode fed by a copy of the load current.
-     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 62.7 mV worst, M7 at VOUT = 0.45 V at slow_cold, extracted; 54.1 mV worst, M7C at VOUT = 0.45 V at ff_85c_1v14_bcs, at the crossings). psrr prints psrr_1khz_db (run: 67.2 dB worst, at slow_hot; 64.9 dB at ss_85c_1v14_bcs).
+     - openloop prints VDS − VDSAT of M1, M2, M3, M4, M5, M6, M7C and M7 from replica devices at the closed-loop operating point, and of M6, M7C and M7 at VOUT = 0.45 V and 0.85 V; the project's own rows hold each at 50 mV (run: 62.7 mV worst, M7 at VOUT = 0.45 V at slow_cold, extracted; 54.4 mV worst, M7C at VOUT = 0.45 V at ff_85c_1v14_bcs, at the crossings). psrr prints psrr_1khz_db (run: 67.2 dB worst, at slow_hot; 64.9 dB at ss_85c_1v14_bcs).
    * - R13
      - minor
      - PRESET leaves VOUT at VDD − VSG6 while the detector's threshold moves about half as much with VDD, so the decision is biased and the search does not round.
      - Carried as a named term of the offset budget (about 0.6 of a DAC step), not removed. The datasheet states it.
-     - cal prints offset_lsb beside offset_mv (run: −1.23 to −0.01 steps over the sign-off samples, −1.35 to −0.16 at the crossings; −1.23 to −0.01 over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.24 mV to 0.38 mV at VIN) and carries it into the calibration sweep.
+     - cal prints offset_lsb beside offset_mv (run: −1.08 to −0.07 steps over the sign-off samples, −1.28 to −0.02 at the crossings; @MMLSB@ over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.24 mV to 0.38 mV at VIN) and carries it into the calibration sweep.
    * - R14
      - minor
      - EN falling during the last two decisions does not abort the search, because the synchroniser delays it by two edges.
@@ -111,7 +111,7 @@ Findings
      - serious
      - M7C at VOUT = 0.45 V: the cascoded sink needs VDSAT7 + VDSAT7C below 0.45 V at slow_hot, so the low end of the output range can push M7C into triode.
      - M7C 500 µm/1 µm and M7 at L = 2 µm for small VDSAT, VBC from a diode sized for about 60 mV of margin on each.
-     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 63.7 mV for M7C at slow_hot and 62.7 mV for M7 at slow_cold, extracted; 54.1 mV for M7C at ff_85c_1v14_bcs and 62.6 mV for M7 at ss_0c_1v14_bcs, at the crossings).
+     - vds_margin_m7c_low_mv and vds_margin_m7_low_mv as own rows (run: 63.7 mV for M7C at slow_hot and 62.7 mV for M7 at slow_cold, extracted; 54.4 mV for M7C at ff_85c_1v14_bcs and 63.0 mV for M7 at ss_0c_1v14_bcs, at the crossings).
    * - R19
      - minor
      - The DAC step is smallest at slow_cold, where gm1 is largest for the unit current, so the trim range is narrowest there rather than at fast_cold as R5 assumed.
@@ -126,7 +126,7 @@ Findings
      - minor
      - While CAL is high VOUT is driven to a rail and the cascode sink's gate VBC, fed by a diode, is pulled with it; after DONE the output must recover before it is sampled.
      - None built. The datasheet asks for 1 µs after DONE before the first sample.
-     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.5 ns at fast_cold, and @XREC@ at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
+     - cal prints recovery_ns, the time from DONE until VOUT stays within 2 mV of its settled level (run: 24.5 ns at fast_cold, and 29.0 ns at ff_85c_1v14_wcs at the crossings, worst). An overload of the closed loop by the input in normal operation is measured by the overload bench (R32).
    * - R22
      - minor
      - The balance condition S6/S4 = 2·S7/S5 is not held: the netlist gives S6/S4 = 5.14 against 2·S7/S5 = 5.56, so a systematic offset remains.
@@ -145,8 +145,8 @@ Findings
    * - R25
      - minor
      - MXP copies M3's current, which swings while the first stage slews, so VBC rises at the end of a falling step and M7C, with about 60 mV to spare at VOUT = 0.45 V, was estimated to reach triode at slow_hot (VBC up about 90 mV).
-     - None needed. The settle bench measured a VBC rise of 23.3 mV at most at the corners and 25.4 mV at the crossings, and M7C keeps its margin through the falling step.
-     - settle prints m7c_fall_margin_mv from a copy of M7C at the schematic's size and vbc_rise_mv; the project's own row keeps M7C above triode at every corner (run: 60.4 mV at slow_hot, VBC up 23.3 mV) and at every crossing (run: 29.9 mV at ff_85c_1v14_bcs, VBC up 25.4 mV at most).
+     - None needed. The settle bench measured a VBC rise of 23.3 mV at most at the corners and 25.9 mV at the crossings, and M7C keeps its margin through the falling step.
+     - settle prints m7c_fall_margin_mv from a copy of M7C at the schematic's size and vbc_rise_mv; the project's own row keeps M7C above triode at every corner (run: 60.4 mV at slow_hot, VBC up 23.3 mV) and at every crossing (run: 36.6 mV at ff_85c_1v14_bcs, VBC up 25.9 mV at most).
    * - R26
      - minor
      - The gain at VOUT = 0.85 V keeps 1.4% over the project's own 60 dB row at slow_hot (60.9 dB).
@@ -196,12 +196,12 @@ Findings
      - minor
      - With D1 and O1 held at VDD and the pair's gates at VCM, the input pair stayed on in power-down and the tail rose to 0.62 V, where M5 leaked about 0.76 µA at ff and 85 °C, so the pd bench gave 1.07 µA at those crossings (design failures, "Power-down current above 1 µA at ff, 85 °C").
      - The series and GP switches open in power-down and GN and GP are pulled to VSS, so the pair is off in series with the tail.
-     - pd at every corner (run: 0.078 µA at slow_hot) and at every crossing, where the figure is printed (run: @XIDD@).
+     - pd at every corner (run: 0.078 µA at slow_hot) and at every crossing, where the figure is printed (run: 0.751 µA at ff_85c_1v14_bcs).
    * - R32
      - serious
      - Overload: the input drives VOUT into a rail for 0.5 µs and then back into range. Back from the low rail to 0.45 V the first bias block took 132.6 ns at slow_hot to settle within 0.1% (135.7 ns with VIN at VDD), because the gate charge of M7 kicked VBN, which recovered through about 9 kΩ into 6 pF to 9 pF of gate.
      - VBN is driven by a diode at four times IBIAS, fed from VDD through a cascoded 1:4 copy, and VBD is taken from the reference diode (design failures, "Overload recovery above 100 ns after the low rail"). The bias block adds 50 µA to the supply current.
-     - overload at every corner, each rail returned to 0.45 V and to 0.85 V with VIN at VDD or 0 V, held to 100 ns by the project's own row with VBN's and VBC's excursions printed (run: 65.8, 69.0, 73.4 and 66.2 ns at tt, slow_cold, slow_hot and fast_cold, VBN kicked by at most 21.0 mV) and at every crossing (run: 73.6 ns at ff_85c_1v14_wcs, VBN kicked by at most 21.3 mV).
+     - overload at every corner, each rail returned to 0.45 V and to 0.85 V with VIN at VDD or 0 V, held to 100 ns by the project's own row with VBN's and VBC's excursions printed (run: 65.8, 69.0, 73.4 and 66.2 ns at tt, slow_cold, slow_hot and fast_cold, VBN kicked by at most 21.0 mV) and at every crossing (run: 74.1 ns at ff_85c_1v14_wcs, VBN kicked by at most 20.9 mV).
 
 Supply rejection at 1 MHz
 -------------------------
