@@ -142,7 +142,7 @@ EN falling ends a search, with a latency. The FSM acts on a change of EN at the 
 
 VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (fast_cold, sign-off run of 2026-12-25 21:22) and 29.0 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 21:42), both with the extracted core.
 
-A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.60 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.2 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off, crossing and mismatch runs of 2026-12-25 (by 0.59 to 0.70 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
+A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.62 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.1 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off and crossing runs and in all but one of the 160 samples of the mismatch run of 2026-12-25 (by 0.58 to 0.75 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
 The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.89 mV at slow_hot in the sign-off run).
 
@@ -262,7 +262,7 @@ The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 
 
 .. figure:: whole_tt.png
 
-   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the whole bench's timing run of 2026-12-25 after the sign-off run of 20:26.
+   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the whole bench's timing run of 2026-12-25 after the sign-off run of 20:26, before the calibration switches gained their power-down switches.
 
 .. figure:: settle_tt.png
 
@@ -286,13 +286,13 @@ Each block's shortest bench was run once at the crossings that the specification
 Calibration over mismatch
 -------------------------
 
-The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 17:05 to 17:20 (``make mismatch SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 21:22) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.677 mV at slow_hot (mean 0.27 mV to 0.38 mV over the corners), against up to 2.47 mV before trim, and the codes ran from 28 to 38. Every residual was negative (offset_lsb −1.23 to −0.01 of a step, mean −0.59 to −0.70 at each corner), which is the decision bias of the trim procedure.
+The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 21:42 to 22:05 (``make mismatch SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 21:22) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.708 mV at slow_hot (mean 0.27 mV to 0.41 mV over the corners), against up to 1.54 mV before trim, and the codes ran from 29 to 36. All residuals but one were negative (offset_lsb −1.29 to +0.01 of a step, mean −0.58 to −0.75 at each corner), which is the decision bias of the trim procedure. The one positive residual, 0.004 mV at fast_cold, is within a hundredth of a step of zero. The samples are not those of the mismatch run before the power-down mode, because every added device takes its own draws from the same seeded sequence.
 
 .. include:: mismatch.rst.inc
 
 .. figure:: mismatch_hist.png
 
-   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch`` (run of 2026-12-25 17:05 to 17:20).
+   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch`` (run of 2026-12-25 21:42 to 22:05).
 
 Model
 -----
@@ -329,7 +329,7 @@ The model settles the settle step in 33.0 ns against 32.3 ns for the transistors
 
 .. figure:: model_tt.png
 
-   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench's timing run of 2026-12-25 after the sign-off run of 20:26 (scripts/plot_model.tcl, which ``make model-plot`` runs after its own model bench).
+   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench's timing run of 2026-12-25 after the sign-off run of 20:26, before the calibration switches gained their power-down switches (scripts/plot_model.tcl, which ``make model-plot`` runs after its own model bench).
 
 Calibration logic
 -----------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), and the power-down mode as built was read against its benches and the crossings (R33 to R36). R31 belongs to the drawing of the other blocks, which is not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 21:22 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 21:22 to 21:42 and the mismatch figures from ``make mismatch`` of 17:05 to 17:20, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R36 belong to work beyond the specification.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-25 21:22 (``signoff run signoff/majortrim.toml``) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 21:22 to 21:42 and the mismatch figures from ``make mismatch`` of 21:42 to 22:05, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R36 belong to work beyond the specification.
 
 Findings
 --------
@@ -31,7 +31,7 @@ Findings
      - serious
      - At slow_hot a truncating search, the Miller integrator's memory of the previous trial and minimum-width DAC units add up to 1.15 mV to 1.5 mV of residual offset.
      - Half-step unit on while CAL is high, PRESET for the first half of each decision period, DAC units on their own gate line VBD. See R20 for how the half-step unit and the decision bias combine.
-     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.606 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst @MMWORST@, @MMBEFORE@ at most before trim). FSM bench over a swept offset (run: 0 failures of 57,512 checks, the final code against the rounded ideal code for 376 offsets among them).
+     - cal at every corner with 8 samples, printing code and code_before (run: worst offset 0.606 mV at slow_hot, extracted); 40 samples at each corner by ``make mismatch`` (run: worst 0.708 mV at slow_hot, 1.54 mV at most before trim). FSM bench over a swept offset (run: 0 failures of 57,512 checks, the final code against the rounded ideal code for 376 offsets among them).
    * - R4
      - serious
      - Reading the offset just before a step from VIN = 0.75 V measures it at VOUT = 0.45 V with the finite-gain error in it, or leaves only a 0.2 V step.
@@ -86,7 +86,7 @@ Findings
      - minor
      - PRESET leaves VOUT at VDD − VSG6 while the detector's threshold moves about half as much with VDD, so the decision is biased and the search does not round.
      - Carried as a named term of the offset budget (about 0.6 of a DAC step), not removed. The datasheet states it.
-     - cal prints offset_lsb beside offset_mv (run: −1.08 to −0.07 steps over the sign-off samples, −1.28 to −0.02 at the crossings; @MMLSB@ over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.24 mV to 0.38 mV at VIN) and carries it into the calibration sweep.
+     - cal prints offset_lsb beside offset_mv (run: −1.08 to −0.07 steps over the sign-off samples, −1.28 to −0.02 at the crossings; −1.29 to +0.01 over the 160 samples of ``make mismatch``). The model bench measures the bias on the core at each corner (run: 0.24 mV to 0.38 mV at VIN) and carries it into the calibration sweep.
    * - R14
      - minor
      - EN falling during the last two decisions does not abort the search, because the synchroniser delays it by two edges.
@@ -119,7 +119,7 @@ Findings
      - dac_step_mv at every corner and crossing (run, see R5); offset_before_mv over the 160 samples of ``make mismatch`` (run: at most 2.47 mV, codes 28 to 38, steps of 0.39 mV to 0.56 mV).
    * - R20
      - minor
-     - The decision bias of R13 points the same way as the half-step unit's shift, so the two add instead of the half-step unit making the search round: every residual in ``make mismatch`` is negative.
+     - The decision bias of R13 points the same way as the half-step unit's shift, so the two add instead of the half-step unit making the search round: all residuals in ``make mismatch`` but one, within a hundredth of a step of zero, are negative.
      - None built. Dropping the half-step unit, or turning its sign, would centre the residual; the offset row holds with more than 50% margin as it is, so the change is left for a later cut.
      - offset_lsb at every corner and sample (run, see R13).
    * - R21

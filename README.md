@@ -76,13 +76,13 @@ Both targets first run `make setup`, which installs the Debian packages that the
 Longer runs, kept out of CI, whose results are recorded in the datasheet:
 
 ```
-make crossings  # openloop, loop, settle, overload, noise, psrr and cal (8 samples) at the seven crossings of the ranges, into doc/crossings.rst.inc
+make crossings  # openloop, loop, settle, overload, noise, psrr, pd and cal (8 samples) at the seven crossings of the ranges, into doc/crossings.rst.inc
 make mismatch   # cal with 40 fixed-seed samples at each of the four corners, into doc/mismatch.rst.inc and doc/mismatch_hist.png
 make layout     # build/layout/majortrim_core.mag and .gds from layout/majortrim_core.tcl
 make layout-png # doc/majortrim_core_layout.png from the built GDS
 make flow       # the calibration FSM through the stock OpenROAD flow into build/flow, with its figures
 make flow-png   # doc/majortrim_cal_flow.png from the routed FSM
-make plots      # the datasheet's settle, loop gain and noise curves at tt from the last sign-off run
+make plots      # the datasheet's settle, loop gain, noise and wake-up curves at tt from the last sign-off run
 make model-plot # model bench at tt, then build/sim/model_tt.png, the model against the transistors for the settle step
 ```
 
