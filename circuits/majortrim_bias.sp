@@ -31,8 +31,8 @@ XRBD N VBD VSS rppd w=0.5u l=40u
 XCBD VBD VSS cap_cmim w=10u l=10u
 
 * power-down
-* ibias is sunk at about 10 mV, so the system's source may stay on. p at vdd turns both pmos
-* mirrors off, and the lines are pulled low against their 6 to 9 pF of gate within 10 ns
+* ibias is sunk below 10 mV, so the system's source may stay on. p at vdd turns both pmos
+* mirrors off
 XSI IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XSP P PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XSN VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u

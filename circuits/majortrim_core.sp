@@ -66,7 +66,8 @@ XD5 D1 O1 VBD TRIM5 VDD VSS majortrim_dac_group units=32
 
 * power-down
 * o1 at vdd turns m6 off, d1 at vdd turns the mirror and mxp off, so vbc falls. both nodes carry
-* no current once vbn and vbd are low, so a minimum switch is enough, and it adds about 1 fF to o1
+* only leakage once vbn and vbd are low and the pair's gates are at vss, so a minimum switch is
+* enough, and it adds about 1 fF to o1
 XPO O1 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPD D1 PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 

@@ -11,7 +11,6 @@ XNC1 CALN CAL C1 VSS sg13_lv_nmos w=1u l=0.13u
 XNC2 C1 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPC1 CALN CAL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPC2 CALN PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
-* the series switch's 20 um pmos is the largest gate on calg
 XNC CALG CALN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPC CALG CALN VDD VDD sg13_lv_pmos w=2u l=0.13u
 
