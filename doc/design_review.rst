@@ -25,7 +25,7 @@ Findings
    * - R2
      - serious
      - 36 calibration transients of up to 4 CPU-minutes each, plus faults that rerun the offset row at every sample, push CI past 30 minutes on 8 cores before the flow, DRC and model.
-     - cal ends 1 µs after DONE and carries the mismatch samples. whole runs nominal devices only. Faults are aimed at short benches: loop, the FSM bench, the model bench and LVS.
+     - cal ends 5 µs after DONE, after one power-down and its wake-up, and carries the mismatch samples. whole and pd_search run nominal devices only. Faults are aimed at short benches: loop, the FSM bench, the model bench, LVS and pd.
      - CPU time of every bench at tt with the extracted core (run: overload 210 s, kickback 178 s, whole 143 s, settle 140 s, model 135 s, pd_search 127 s, cal 64 s, flow 63 s, wake 30 s, fsm 28 s, pd 21 s, the others under 13 s each). The sign-off run of 21:22 took 18.6 minutes on 8 cores and 115 CPU-minutes for both configurations, model, logic, flow and the five faults included (run). The whole of CI on a fresh clone is timed in the closing note of each issue.
    * - R3
      - serious
