@@ -24,7 +24,7 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
 
 ## Results
 
-The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch, detector and power-down gate blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 21:22 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
+The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch, detector and power-down gate blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-25 21:22 (`signoff run signoff/majortrim.toml`, as `make test` and CI run it). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The power-down benches feed IBIAS and the logic from their own supplies, so their supply current is the driver's alone. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
 
 | row | limit | worst | source | where | status |
 |---|---|---|---|---|---|
