@@ -1,25 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
-record::run settle {
-    set options [record::options $argv \
-        {tol 0.001 relative step name settle_ns overshoot overshoot_pct} {file signal start end}]
-    set start [record::number [dict get $options start] --start]
-    set end [record::number [dict get $options end] --end]
-    set tol [record::number [dict get $options tol] --tol]
+# settling time and overshoot of one window [start, end] of a record, in ns and percent
+proc settleWindow {record signal start end tol relative} {
     if {$end <= $start} {
         record::fail "--end $end is not after --start $start"
     }
-    if {$tol <= 0} {
-        record::fail "--tol must be positive"
-    }
-    set relative [dict get $options relative]
-    if {$relative ni {step final}} {
-        record::fail "--relative is step or final, not '$relative'"
-    }
-
-    set record [record::load [dict get $options file] time]
     set times [record::column $record time]
-    set values [record::column $record [dict get $options signal]]
+    set values [record::column $record $signal]
 
     # windows
     set before [expr {$start - 20e-9}]
@@ -78,6 +65,104 @@ record::run settle {
         }
     }
 
-    record::emit [dict get $options name] [expr {1e9 * $settle}]
-    record::emit [dict get $options overshoot] [expr {100.0 * $peak / $scale}]
+    return [list [expr {1e9 * $settle}] [expr {100.0 * $peak / $scale}]]
+}
+
+# one window from --start and --end, or several from --windows, each {name start end ?signal?},
+# whose figures are named by --name and --overshoot with the window's name in place of %s
+record::run settle {
+    set options [record::options $argv \
+        {tol 0.001 relative step name settle_ns overshoot overshoot_pct signal "" start "" end ""
+         windows "" worst ""} {file}]
+    set tol [record::number [dict get $options tol] --tol]
+    if {$tol <= 0} {
+        record::fail "--tol must be positive"
+    }
+    set relative [dict get $options relative]
+    if {$relative ni {step final}} {
+        record::fail "--relative is step or final, not '$relative'"
+    }
+
+    set windows {}
+    if {[dict get $options windows] eq ""} {
+        foreach key {signal start end} {
+            if {[dict get $options $key] eq ""} {
+                record::fail "--$key is required without --windows"
+            }
+        }
+        if {[dict get $options worst] ne ""} {
+            record::fail "--worst needs --windows"
+        }
+        lappend windows [list [dict get $options name] [dict get $options overshoot] \
+            [dict get $options start] [dict get $options end] [dict get $options signal]]
+    } else {
+        if {[dict get $options start] ne "" || [dict get $options end] ne ""} {
+            record::fail "--start and --end do not go with --windows"
+        }
+        foreach pattern [list [dict get $options name] [dict get $options overshoot]] {
+            if {[regexp -all {%} $pattern] != 1 || ![string match *%s* $pattern]} {
+                record::fail "'$pattern' must hold %s once for the window's name"
+            }
+        }
+        if {[catch {llength [dict get $options windows]} count] || $count == 0} {
+            record::fail "--windows is a list of {name start end ?signal?}"
+        }
+        set names {}
+        foreach window [dict get $options windows] {
+            if {[catch {llength $window} size] || $size ni {3 4}} {
+                record::fail "window '$window' is not {name start end ?signal?}"
+            }
+            lassign $window name start end signal
+            if {![regexp {^[a-z0-9_]+$} $name] || $name in $names} {
+                record::fail "window name '$name' is not a new word of a-z, 0-9 and _"
+            }
+            lappend names $name
+            if {$signal eq ""} {
+                set signal [dict get $options signal]
+                if {$signal eq ""} {
+                    record::fail "window $name has no signal and no --signal is given"
+                }
+            }
+            lappend windows [list [format [dict get $options name] $name] \
+                [format [dict get $options overshoot] $name] $start $end $signal $name]
+        }
+    }
+
+    # worst settling over the windows whose names match, each {figure ?pattern?}
+    set groups {}
+    foreach group [dict get $options worst] {
+        if {[llength $group] ni {1 2}} {
+            record::fail "worst '$group' is not {figure ?pattern?}"
+        }
+        lassign $group figure pattern
+        if {$pattern eq ""} {
+            set pattern *
+        }
+        lappend groups $figure $pattern
+    }
+
+    set record [record::load [dict get $options file] time]
+    set results {}
+    foreach window $windows {
+        lassign $window settleName overshootName start end signal
+        set start [record::number $start "--start of $settleName"]
+        set end [record::number $end "--end of $settleName"]
+        lassign [settleWindow $record $signal $start $end $tol $relative] settle peak
+        record::emit $settleName $settle
+        record::emit $overshootName $peak
+        lappend results [lindex $window 5] $settle
+    }
+
+    foreach {figure pattern} $groups {
+        set worst ""
+        foreach {name settle} $results {
+            if {[string match $pattern $name] && ($worst eq "" || $settle > $worst)} {
+                set worst $settle
+            }
+        }
+        if {$worst eq ""} {
+            record::fail "no window matches '$pattern' for $figure"
+        }
+        record::emit $figure $worst
+    }
 }

@@ -72,3 +72,48 @@ check_fails settle.end_before_start [settle settle_rise.txt --end 50e-9] {not af
 check_fails settle.bad_option [settle settle_rise.txt --tolerance 0.01] {unknown option}
 check_fails settle.bad_number [settle settle_rise.txt --tol 1e-3x] {not a number}
 check_fails settle.noise_record [settle noise_white.txt] {expected 'time'}
+
+# several windows in one call, the worst over all and over a pattern
+proc windows {file windows args} {
+    global cases
+    return [meas settle --file [file join $cases $file] --signal v(vout) --windows $windows \
+        --name t_%s_ns --overshoot peak_%s_pct {*}$args]
+}
+set fast [expr {10.0 * log(1000.0)}]
+set slow [expr {15.0 * log(1000.0)}]
+set riseFall {{rise 100e-9 600e-9} {fall 700e-9 1200e-9}}
+set fallRise {{fall 700e-9 1200e-9} {rise 100e-9 600e-9}}
+
+set result [windows settle_two.txt $riseFall --worst {settle_ns {first_ns r*}}]
+check_names settle.windows.output $result {t_rise_ns peak_rise_pct t_fall_ns peak_fall_pct settle_ns first_ns}
+check_figure settle.windows.rise $result t_rise_ns $fast 0.01
+check_figure settle.windows.fall $result t_fall_ns $slow 0.01
+check_figure settle.windows.worst_second $result settle_ns $slow 0.01
+check_figure settle.windows.pattern $result first_ns $fast 0.01
+check_figure settle.windows.reversed [windows settle_two.txt $fallRise --worst settle_ns] settle_ns $slow 0.01
+
+set result [windows settle_two_slow_first.txt $riseFall --worst settle_ns]
+check_figure settle.windows.slow_first.rise $result t_rise_ns $slow 0.01
+check_figure settle.windows.worst_first $result settle_ns $slow 0.01
+check_figure settle.windows.slow_first.reversed [windows settle_two_slow_first.txt $fallRise --worst settle_ns] \
+    settle_ns $slow 0.01
+
+# a window's own signal, and --signal given to none
+set result [meas settle --file [file join $cases settle_two.txt] --name t_%s_ns --overshoot peak_%s_pct \
+    --windows {{out 100e-9 600e-9 v(vout)} {in 700e-9 1200e-9 v(vin)}} --worst settle_ns]
+check_figure settle.windows.own_signal $result settle_ns $slow 0.01
+
+# refusals
+check_fails settle.windows.past_end [windows settle_two.txt {{rise 100e-9 600e-9} {late 700e-9 1300e-9}}] \
+    {not settled or truncated}
+check_fails settle.windows.no_match [windows settle_two.txt $riseFall --worst {{late_ns l*}}] {no window matches}
+check_fails settle.windows.same_name [windows settle_two.txt {{rise 100e-9 600e-9} {rise 700e-9 1200e-9}}] {new word}
+check_fails settle.windows.bad_window [windows settle_two.txt {{rise 100e-9}}] {not \{name start end}
+check_fails settle.windows.bad_start [windows settle_two.txt {{rise 1OOe-9 600e-9}}] {not a number}
+check_fails settle.windows.name_pattern \
+    [meas settle --file [file join $cases settle_two.txt] --signal v(vout) --windows $riseFall] {must hold %s}
+check_fails settle.windows.with_start [windows settle_two.txt $riseFall --start 100e-9] {do not go with}
+check_fails settle.windows.no_signal \
+    [meas settle --file [file join $cases settle_two.txt] --name t_%s_ns --overshoot peak_%s_pct \
+        --windows $riseFall] {no signal}
+check_fails settle.worst_without_windows [settle settle_rise.txt --worst settle_ns] {needs --windows}

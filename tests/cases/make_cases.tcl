@@ -231,6 +231,23 @@ puts [format "settle_kick.txt: settle %.4f ns at 0.1%% of the level, excursion %
 puts [format "settle_rise.txt: settle %.4f ns at 0.1%% of the level" \
     [expr {1e9 * $tau * log(0.4 / 0.85e-3)}]]
 
+# two steps in one record, for several windows in one call: a rise at 100 ns and a fall at
+# 700 ns, one with tau 10 ns and the other with tau 15 ns, in both orders
+proc twoSteps {first second t} {
+    if {$t < 700e-9} {
+        if {$t <= $::edge} {
+            return 0.45
+        }
+        return [expr {0.85 - 0.4 * exp(-($t - $::edge) / $first)}]
+    }
+    return [expr {0.45 + 0.4 * exp(-($t - 700e-9) / $second)}]
+}
+set twoTimes [grid {0 100000 2000  100000 250000 250  250000 700000 2000  700000 850000 250  850000 1200000 2000}]
+writeRecord settle_two.txt $settleNames [settleRows $twoTimes {twoSteps 10e-9 15e-9}]
+writeRecord settle_two_slow_first.txt $settleNames [settleRows $twoTimes {twoSteps 15e-9 10e-9}]
+puts [format "settle_two.txt, settle_two_slow_first.txt: settle %.4f ns for tau 10 ns, %.4f ns for tau 15 ns" \
+    [expr {1e9 * 10e-9 * log(1000.0)}] [expr {1e9 * 15e-9 * log(1000.0)}]]
+
 # figures for the worst of several
 writeLines worst_four.txt {
     {recovery_a_ns = 53.825}
