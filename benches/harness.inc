@@ -35,3 +35,13 @@ X5 TRIM5 B5 VDD VSS sg13g2_buf_1
 XC CAL BC VDD VSS sg13g2_buf_1
 XP PRESET BP VDD VSS sg13g2_buf_1
 .ends static_logic
+
+* system bias source
+* a pmos mirror on its own supply, as a bias distribution feeds one block: its own 10 uA reference
+* into a diode and a copy of the same size, long for output resistance, and the wire to the pin
+.subckt ibias_source OUT VSUP VSS iref=10u
+IREF G VSS {iref}
+XD G G VSUP VSUP sg13_lv_pmos w=4u l=4u
+XO OUT G VSUP VSUP sg13_lv_pmos w=4u l=4u
+XW OUT VSS cparasitic c=100f
+.ends ibias_source

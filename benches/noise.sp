@@ -49,7 +49,7 @@ end
 let share_calsw_pct = 100 * group_pw / total_pw
 let named_pw = named_pw + group_pw
 let group_pw = 0
-foreach dev xdut.xbias.xmb.nsg13_lv_nmos xdut.xbias.xmbc.nsg13_lv_nmos xdut.xbias.xmr.nsg13_lv_nmos xdut.xbias.xmrc.nsg13_lv_nmos xdut.xbias.xmp1.nsg13_lv_pmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmlc.nsg13_lv_nmos xdut.xbias.xml.nsg13_lv_nmos xdut.xbias.xrbd.nr1
+foreach dev xdut.xbias.xmb.nsg13_lv_nmos xdut.xbias.xmbc.nsg13_lv_nmos xdut.xbias.xmr.nsg13_lv_nmos xdut.xbias.xmrc.nsg13_lv_nmos xdut.xbias.xmp1.nsg13_lv_pmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xml.nsg13_lv_nmos xdut.xbias.xsw.nsg13_lv_pmos xdut.xbias.xrbd.nr1
   let s = onoise_n.$dev * onoise_n.$dev
   let group_pw = group_pw + mean(df * (s[1,nf-1] + s[0,nf-2]) / 2) * (nf - 1)
 end

@@ -4,7 +4,8 @@ vdd vdd 0 {vdd}
 * ibias and the logic have their own supplies, so i(vdd) is the driver's alone
 vlogic vlogic 0 {vdd}
 vib vib 0 {vdd}
-ib vib ibias 10u
+xib ibsrc vib 0 ibias_source
+vim ibsrc ibias 0
 xvcm vcm 0 vcm_ref
 .include benches/harness.inc
 vsig sig 0 0.65
@@ -21,17 +22,21 @@ xload vout vdd 0 sar_load
 
 .control
 set num_threads=1
-save i(vdd) v(ibias) v(xdut.calg) v(xdut.presetg) v(vdd)
+save i(vdd) i(vim) v(ibias) v(xdut.calg) v(xdut.presetg) v(vdd)
 tran 1n 3.2u
 
-* current from 2 us after pd
+* currents from 2 us after pd, the driver's and the ibias source's
 meas tran idd_pd avg i(vdd) from=3.0u to=3.2u
 meas tran idd_on avg i(vdd) from=0.8u to=0.95u
-meas tran ibias_pd avg v(ibias) from=3.0u to=3.2u
+meas tran ibias_pd avg i(vim) from=3.0u to=3.2u
+meas tran ibias_on avg i(vim) from=0.8u to=0.95u
+meas tran ibias_pin_pd avg v(ibias) from=3.0u to=3.2u
 let idd_pd_ua = -1e6*idd_pd
 let idd_cal_ma = -1e3*idd_on
-let ibias_pd_mv = 1e3*ibias_pd
-print idd_pd_ua idd_cal_ma ibias_pd_mv
+let ibias_pd_ua = 1e6*ibias_pd
+let ibias_on_ua = 1e6*ibias_on
+let ibias_pd_v = ibias_pin_pd
+print idd_pd_ua idd_cal_ma ibias_pd_ua ibias_on_ua ibias_pd_v
 
 * time that cal and preset stay high at the analog blocks after pd rises at its buffer's input,
 * as an integral, so that it is measured even when they never fall

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 * ibias and the logic have their own supplies, so i(vdd) is the driver's alone
 vlogic vlogic 0 {vdd}
 vib vib 0 {vdd}
-ib vib ibias 10u
+xib ibias vib 0 ibias_source
 xvcm vcm 0 vcm_ref
 vsig sig 0 0.65
 rsig sig vin 50
@@ -35,7 +35,7 @@ xload vout vdd 0 sar_load
 .control
 set num_threads=1
 save v(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
-tran 5n 56u 0 5n
+tran 20n 56u 0 20n
 
 * codes after each done, and done at the end of the second search and while it was frozen
 let level = v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5)

@@ -14,10 +14,12 @@ xload vout vdd 0 sar_load
 
 .control
 set num_threads=1
-save v(vout) v(ibias)
+save v(vout) v(vdd) v(ibias) v(xdut.xbias.p) v(xdut.vbn)
 op
 let ibias_v = v(ibias)
-print ibias_v
+let mp1_vsg_v = v(vdd) - v(xdut.xbias.p)
+let mp2_vsd_v = v(vdd) - v(xdut.vbn)
+print ibias_v mp1_vsg_v mp2_vsd_v
 ac dec 20 1k 1g
 let rejection = -db(v(vout))
 meas ac psrr_1mhz_db find rejection at=1e6
