@@ -60,7 +60,7 @@ echo "$&dac_step_mv" > dac_step.txt
 * calibration
 alterparam trim_step=0
 reset
-tran 5n 24.3u 0 5n
+tran 50n 24.3u 0 50n
 wrdata cal.dat v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * offset after the wake-up, 1.5 us to 2 us after pd falls, against the same window before pd

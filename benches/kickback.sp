@@ -6,7 +6,7 @@ xvcm vcm 0 vcm_ref
 .include benches/harness.inc
 
 * vout 0.45 V for the first two closings, 0.85 V for the last two
-vsig sig 0 pwl(0 0.75 1.205u 0.75 1.206u 0.55)
+vsig sig 0 pwl(0 0.75 0.855u 0.75 0.856u 0.55)
 rsig sig vin 50
 
 xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
@@ -14,15 +14,15 @@ xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
 xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
 
 * phases
-* the switch closes at 0.2, 0.8, 1.4 and 2.0 us and opens 0.4 us later. the array is cleared to
-* 0 V before the first and third closings and charged to vdd before the second and fourth, and each
-* pre-charge switch opens 50 ns before the sampling switch closes.
-vsmp smpsrc 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.6u {vdd} 0.601u 0 0.8u 0 0.801u {vdd} 1.2u {vdd} 1.201u 0
-+ 1.4u 0 1.401u {vdd} 1.8u {vdd} 1.801u 0 2.0u 0 2.001u {vdd})
-vsmpb smpbsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.6u 0 0.601u {vdd} 0.8u {vdd} 0.801u 0 1.2u 0 1.201u {vdd}
-+ 1.4u {vdd} 1.401u 0 1.8u 0 1.801u {vdd} 2.0u {vdd} 2.001u 0)
-vclr clrsrc 0 pwl(0 {vdd} 0.15u {vdd} 0.151u 0 1.21u 0 1.211u {vdd} 1.35u {vdd} 1.351u 0)
-vsetb setbsrc 0 pwl(0 {vdd} 0.61u {vdd} 0.611u 0 0.75u 0 0.751u {vdd} 1.81u {vdd} 1.811u 0 1.95u 0 1.951u {vdd})
+* the switch closes at 0.2, 0.6, 1.2 and 1.6 us and stays closed for 0.25 us. the array is cleared
+* to 0 V before the first and third closings and charged to vdd before the second and fourth, and
+* each pre-charge switch opens 50 ns before the sampling switch closes.
+vsmp smpsrc 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.45u {vdd} 0.451u 0 0.6u 0 0.601u {vdd} 0.85u {vdd} 0.851u 0
++ 1.2u 0 1.201u {vdd} 1.45u {vdd} 1.451u 0 1.6u 0 1.601u {vdd})
+vsmpb smpbsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.45u 0 0.451u {vdd} 0.6u {vdd} 0.601u 0 0.85u 0 0.851u {vdd}
++ 1.2u {vdd} 1.201u 0 1.45u 0 1.451u {vdd} 1.6u {vdd} 1.601u 0)
+vclr clrsrc 0 pwl(0 {vdd} 0.15u {vdd} 0.151u 0 0.86u 0 0.861u {vdd} 1.15u {vdd} 1.151u 0)
+vsetb setbsrc 0 pwl(0 {vdd} 0.46u {vdd} 0.461u 0 0.55u 0 0.551u {vdd} 1.46u {vdd} 1.461u 0 1.55u 0 1.551u {vdd})
 rsmp smpsrc smpin 50
 rsmpb smpbsrc smpbin 50
 rclr clrsrc clrin 50
@@ -48,6 +48,6 @@ set wr_vecnames
 * 15 digits, so the short steps at breakpoints still print as increasing times
 set numdgt=15
 save v(vout) v(array)
-tran 0.1n 2.4u 0 0.1n
+tran 0.5n 1.85u 0 0.5n
 wrdata kickback.dat v(vout) v(array)
 .endc

@@ -5,8 +5,8 @@ ib vdd ibias 10u
 xvcm vcm 0 vcm_ref
 .include benches/harness.inc
 
-* output 0.45 V to 0.85 V at 1 us, back at 1.5 us
-vsig sig 0 pwl(0 0.75 1u 0.75 1.001u 0.55 1.5u 0.55 1.501u 0.75)
+* output 0.45 V to 0.85 V at 0.2 us, back at 0.7 us
+vsig sig 0 pwl(0 0.75 0.2u 0.75 0.201u 0.55 0.7u 0.55 0.701u 0.75)
 rsig sig vin 50
 
 xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
@@ -29,14 +29,14 @@ set wr_vecnames
 * 15 digits, so the short steps at breakpoints still print as increasing times
 set numdgt=15
 save v(vout) v(xdut.xcore.vbc) @n.xr_m7c.nsg13_lv_nmos[vds] @n.xr_m7c.nsg13_lv_nmos[vdss]
-tran 0.1n 2u 0 0.1n
+tran 0.1n 1.2u 0 0.1n
 wrdata settle.dat v(vout)
 
 let m7c_margin = @n.xr_m7c.nsg13_lv_nmos[vds] - @n.xr_m7c.nsg13_lv_nmos[vdss]
-meas tran m7c_rise_low min m7c_margin from=1u to=1.5u
-meas tran m7c_fall_low min m7c_margin from=1.5u to=2u
-meas tran vbc_before avg v(xdut.xcore.vbc) from=1.4u to=1.5u
-meas tran vbc_high max v(xdut.xcore.vbc) from=1.5u to=2u
+meas tran m7c_rise_low min m7c_margin from=0.2u to=0.7u
+meas tran m7c_fall_low min m7c_margin from=0.7u to=1.2u
+meas tran vbc_before avg v(xdut.xcore.vbc) from=0.6u to=0.7u
+meas tran vbc_high max v(xdut.xcore.vbc) from=0.7u to=1.2u
 let m7c_rise_margin_mv = 1e3*m7c_rise_low
 let m7c_fall_margin_mv = 1e3*m7c_fall_low
 let vbc_rise_mv = 1e3*(vbc_high - vbc_before)

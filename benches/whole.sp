@@ -16,6 +16,12 @@ rrst rstsrc rst_n 50
 ven ensrc 0 pwl(0 0 1.031u 0 1.032u {vdd})
 ren ensrc en 50
 
+* time grid
+* a pulse train on a node of its own puts a breakpoint every 2.5 ns through the step, so the
+* simulator steps at most 1 ns there and up to 20 ns through the calibration
+vgrid grid 0 pulse(0 1 21.05u 2.5n 2.5n 2.5n 10n 50)
+rgrid grid 0 1k
+
 .model majortrim_cal_cosim d_cosim simulation="$ROOT/build/cosim/majortrim_cal_cosim.so" delay=100p
 .include benches/fsm.inc
 xfsm clk rst_n en 0 det trim0 trim1 trim2 trim3 trim4 trim5 cal preset done vdd 0 majortrim_fsm
@@ -32,7 +38,7 @@ set wr_vecnames
 * 15 digits, so the short steps at breakpoints still print as increasing times
 set numdgt=15
 save v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
-tran 1n 21.55u 0 1n
+tran 20n 21.55u 0 20n
 meas tran vin_step_v avg v(vin) from=20.95u to=21.05u
 wrdata whole.dat v(vout) v(vcm) v(en) v(done) v(xdut.gp) v(xdut.gn) v(vin) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
 .endc

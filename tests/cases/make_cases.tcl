@@ -248,19 +248,6 @@ writeRecord settle_two_slow_first.txt $settleNames [settleRows $twoTimes {twoSte
 puts [format "settle_two.txt, settle_two_slow_first.txt: settle %.4f ns for tau 10 ns, %.4f ns for tau 15 ns" \
     [expr {1e9 * 10e-9 * log(1000.0)}] [expr {1e9 * 15e-9 * log(1000.0)}]]
 
-# figures for the worst of several
-writeLines worst_four.txt {
-    {recovery_a_ns = 53.825}
-    {overshoot_a_pct = 12.129}
-    {recovery_b_ns = 58.18}
-    {recovery_c_ns = 51.949}
-    {recovery_d_ns = 65.018}
-}
-writeLines worst_garbled.txt {
-    {recovery_a_ns = 53.825}
-    {recovery_b_ns: 58.18}
-}
-
 # noise: output density on 50 points per decade from 1 kHz to 1 GHz
 
 proc spectrum {first last script} {
