@@ -1,3 +1,9 @@
+SHELL := /bin/bash
+
+# the model's random steps and sweep and the fsm bench run about 1.6 times as fast at -O2 as at
+# verilator's default -Os, with the same figures
+VERILATOR_SPEED := -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2"
+
 include rtl/cosim.mk
 include benches/logic.mk
 include flow/flow.mk
@@ -41,12 +47,16 @@ plot:
 meas-test:
 	tclsh tests/run.tcl
 
-# only PASS, or OPEN with every failure on signoff/pending, counts as green
+# only PASS, or OPEN with every failure on signoff/pending, counts as green. the cpu time of
+# each configuration is that of signoff and every process it waited for
 signoff: all
 	@mkdir -p build
 	@for config in $(SIGNOFF_ALL); do \
-	  log=build/$$(basename $$config .toml).signoff.log; \
-	  signoff run $$config 2>&1 | tee $$log; \
+	  name=$$(basename $$config .toml); \
+	  log=build/$$name.signoff.log; \
+	  TIMEFORMAT="$$config: %U s user, %S s system, %R s wall"; \
+	  { time signoff run $$config 2>&1 | tee $$log; } 2> build/$$name.cpu.txt; \
+	  cat build/$$name.cpu.txt; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not green"; exit 1; }; \
 	done
 

@@ -5,7 +5,7 @@ FSM_DIR       := build/fsm
 FSM_TOP       := majortrim_cal_tb
 FSM_SOURCES   := benches/majortrim_cal_tb.sv rtl/majortrim_cal.sv model/majortrim_amp.sv
 FSM_BENCH     := $(FSM_DIR)/$(FSM_TOP)
-FSM_VFLAGS    := --binary --timing -j 2 --top-module $(FSM_TOP)
+FSM_VFLAGS    := --binary --timing -j 2 $(VERILATOR_SPEED) --top-module $(FSM_TOP)
 
 .PHONY: fsm
 fsm: $(FSM_BENCH)

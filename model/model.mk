@@ -11,7 +11,7 @@ model: $(MODEL_BINARY)
 $(MODEL_BINARY): $(MODEL_SOURCES) model/model.mk
 	rm -rf $(MODEL_DIR)
 	mkdir -p $(MODEL_DIR)
-	$(VERILATOR) --binary --timing -Wall --top-module majortrim_model_bench \
+	$(VERILATOR) --binary --timing -Wall $(VERILATOR_SPEED) --top-module majortrim_model_bench \
 	  -Mdir $(MODEL_DIR)/obj -o majortrim_model $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 \
 	  || { cat $(MODEL_DIR)/verilator.log; exit 1; }
 	mv $(MODEL_DIR)/obj/majortrim_model $@
