@@ -1,7 +1,9 @@
 * cal: power-up calibration of the whole circuit with the co-simulated fsm, then a power-down
 
 vdd vdd 0 {vdd}
-ib vdd ibias 10u
+* ibias from a system source, which the bias block releases in the power-down
+vib vib 0 {vdd}
+xib ibias vib 0 ibias_source
 xvcm vcm 0 vcm_ref
 vsig sig 0 0.65
 rsig sig vin 50
