@@ -45,7 +45,11 @@ proc value {run bench corner name} {
 
 # one cell: the value, or the worst of the samples, or their range
 proc cell {values how digits} {
-    set format %.${digits}f
+    if {$digits eq "g"} {
+        set format %.3g
+    } else {
+        set format %.${digits}f
+    }
     switch $how {
         max {return [format $format [tcl::mathfunc::max {*}$values]]}
         min {return [format $format [tcl::mathfunc::min {*}$values]]}
@@ -111,6 +115,8 @@ record::run signoff_tables {
         "PSRR at 1 MHz (dB)"                    "at least 40, stretch" psrr     psrr_1mhz_db       min   1
         "PSRR at 1 kHz (dB)"                    ""                     psrr     psrr_1khz_db       min   1
         "IBIAS pin voltage (V)"                 ""                     psrr     ibias_v            max   3
+        "VSG of the bias mirror's MP1 (V)"      ""                     psrr     mp1_vsg_v          range 3
+        "VSD of the bias mirror's MP2 (V)"      ""                     psrr     mp2_vsd_v          range 3
         "supply current, calibration idle (mA)" "at most 0.6 (tt)"     whole    idd_ma             max   3
         "whole circuit, 0.1% settling (ns)"     "at most 100"          whole    settle_ns          max   1
     }
@@ -160,11 +166,13 @@ record::run signoff_tables {
     set power {
         "VDD current 2 µs after PD, in a search (µA)"     "at most 1 (own)"    pd        idd_pd_ua             max   3
         "VDD current 2 µs after PD, FSM frozen (µA)"      "at most 1 (own)"    pd_search idd_pd_ua             max   3
-        "IBIAS pin in power-down, 10 µA sunk (mV)"        ""                   pd        ibias_pd_mv           max   1
+        "IBIAS source's current 2 µs after PD (µA)"       "at most 0.1 (own)"  pd        ibias_pd_ua           max   g
         "CAL high at the blocks after PD (ns)"            "at most 20 (own)"   pd        cal_gate_ns           max   2
         "PRESET high at the core after PD (ns)"           "at most 20 (own)"   pd        preset_gate_ns        max   2
         "wake-up to 0.1%, code 111111 (ns)"               "at most 1000 (own)" wake      wake_ns               max   1
         "wake-up with IBIAS 10% low (ns)"                 "printed only"       wake      wake_low_ibias_ns     max   1
+        "wake-up after a 20 ns PD pulse (ns)"             ""                   wake      pulse_wake_ns         max   1
+        "lowest VOUT after the 20 ns pulse (V)"           ""                   wake      pulse_vout_min_v      min   3
         "offset at VIN after the wake-up, worst (mV)"     "at most 1.5 (own)"  cal       offset_wake_mv        max   3
         "offset change across power-down, worst (mV)"     "at most 0.1 (own)"  cal       offset_wake_change_mv max   3
         "interrupted search, code against whole search"   "0 (own)"            pd_search code_change           max   0
