@@ -3,7 +3,7 @@ majortrim datasheet
 
 majortrim is an inverting gain-of-two driver for a 10-bit sampling SAR on IHP SG13G2 (sg13_lv devices). It drives the SAR's sampling switch and 2 pF array from 0.45 V to 0.85 V around a 0.65 V common mode, and trims its own input offset after every reset with a 6-bit current DAC on the first-stage load. Between conversion bursts a power-down pin turns every bias current of the driver off and keeps the trim code.
 
-The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µm) at 45 µA a side drives a PMOS mirror (M3, M4). The second stage is a PMOS common source (M6) with a cascoded NMOS sink (M7, M7C), whose cascode gate VBC comes from a diode fed by a copy of the load current. RZ (rppd, about 2.3 kΩ) and CC (cap_cmim, 1.5 pF) compensate the loop between the first-stage output O1 and VOUT. RIN and RF are rppd units of 4 kΩ, one for RIN and two in series for RF. The bias block sinks IBIAS in a cascoded reference diode, copies it four times through a PMOS mirror from VDD into the line diode that drives VBN for M5 and M7, and filters the reference diode's gate voltage onto VBD for the DAC units.
+The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µm) at 45 µA a side drives a PMOS mirror (M3, M4). The second stage is a PMOS common source (M6) with a cascoded NMOS sink (M7, M7C), whose cascode gate VBC comes from a diode fed by a copy of the load current. RZ (rppd, about 2.3 kΩ) and CC (cap_cmim, 1.5 pF) compensate the loop between the first-stage output O1 and VOUT. RIN and RF are rppd units of 4 kΩ, one for RIN and two in series for RF. The bias block takes IBIAS through a PMOS switch into a cascoded reference diode, copies it four times through a PMOS mirror from VDD into the line diode that drives VBN for M5 and M7, and filters the reference diode's gate voltage onto VBD for the DAC units.
 
 .. code-block:: text
 
@@ -23,7 +23,7 @@ The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µ
                       +---------------+                    +--------+        |
                             DONE                          IBIAS 10 uA        +---> DET
 
-The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch, detector and power-down gate blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-25 21:22 (``signoff run signoff/majortrim.toml``, as ``make test`` and CI run it), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
+The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch, detector and power-down gate blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-26 04:04 (``signoff run signoff/majortrim.toml``, run by ``make test`` in CI on a fresh clone), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
 
 Pins
 ----
@@ -41,7 +41,7 @@ majortrim_top:
      - 1.14 V to 1.26 V, ground
    * - IBIAS
      - input
-     - 10 µA into the bias block's reference diode, from the system. The pin sits at 0.58 V (fast_cold) to 0.76 V (slow_cold), and in power-down the bias block sinks the current to VSS at 6.2 mV (fast_cold) to 9.1 mV (slow_hot)
+     - 10 µA into the bias block's reference diode through its input switch, from the system. The pin sits at 0.613 V (fast_cold) to 0.775 V (slow_cold). In power-down the switch opens, so the pin rises to the source's supply and a source made of a PMOS mirror carries only leakage
    * - VCM
      - input
      - 0.65 V common mode, drives GP and the calibration shunt only, and nothing in power-down
@@ -107,7 +107,7 @@ Operating conditions
    * - temperature
      - 0 °C to 85 °C
    * - bias current into IBIAS
-     - 10 µA, from a source that holds it with the pin at up to 0.76 V
+     - 10 µA, from a source that holds it with the pin at up to 0.775 V and whose output may rise to VDD in power-down
    * - common mode at VCM
      - 0.65 V, from the SAR's reference (500 Ω and 20 pF in every bench)
    * - output range
@@ -140,16 +140,16 @@ DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN aga
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.5 ns (fast_cold, sign-off run of 2026-12-25 21:22) and 29.0 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 21:42), both with the extracted core.
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.7 ns (fast_cold, sign-off run of 2026-12-26 04:04) and 28.5 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 2026-12-26 03:19), both with the extracted core.
 
-A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.62 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.1 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off and crossing runs and in all but one of the 160 samples of the mismatch run of 2026-12-25 (by 0.58 to 0.75 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
+A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.60 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.0 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off and crossing runs and in all but one of the 160 samples of the mismatch run of 2026-12-26 (by 0.51 to 0.75 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
-The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.89 mV at slow_hot in the sign-off run).
+The offset is calibrated after every reset. A new search is needed after a change of supply or temperature that moves the offset by more than the margin left in the offset row (0.96 mV at slow_hot in the sign-off run).
 
 Power-down
 ----------
 
-PD high turns the driver off between conversion bursts. Inside majortrim_top a gate (majortrim_pdgate) passes CAL and PRESET to the analog blocks only while PD is low, so the calibration switches, the half-step unit, the detector and the preset switch turn off with PD and need no clock. The bias block sinks IBIAS to VSS, pulls VBN and VBD to VSS and turns its PMOS mirror off. The core pulls O1 and D1 to VDD, so M6, the mirror and MXP are off and VBC falls through MXN. The series and GP switches open and GN and GP are pulled to VSS, so the input pair is off in series with the tail, which would otherwise leak about 1 µA at ff and 85 °C. VOUT floats and follows VIN through RF and RIN, and VCM carries no load. majortrim_cal stays powered and holds the trim code.
+PD high turns the driver off between conversion bursts. Inside majortrim_top a gate (majortrim_pdgate) passes CAL and PRESET to the analog blocks only while PD is low, so the calibration switches, the half-step unit, the detector and the preset switch turn off with PD and need no clock. The bias block opens its input switch and pulls the reference diode, VBN and VBD to VSS and its PMOS mirror's gate to VDD. The IBIAS pin is then released: it rises to the supply of the system's source, and a source made of a PMOS mirror leaves saturation and carries only leakage. The core pulls O1 and D1 to VDD, so M6, the mirror and MXP are off and VBC falls through MXN. The series and GP switches open and GN and GP are pulled to VSS, so the input pair is off in series with the tail, which would otherwise leak about 1 µA at ff and 85 °C. VOUT floats and follows VIN through RF and RIN, and VCM carries no load. majortrim_cal stays powered and holds the trim code.
 
 .. list-table::
    :header-rows: 1
@@ -158,16 +158,18 @@ PD high turns the driver off between conversion bursts. Inside majortrim_top a g
      - worst, at its corner
    * - VDD current 2 µs after PD rises in a search, IBIAS and the logic on their own supplies
      - 0.078 µA at slow_hot
+   * - current of the IBIAS source, a PMOS mirror on its own supply, 2 µs after PD
+     - 0.18 nA at slow_hot
    * - CAL and PRESET at the analog blocks after PD rises at its buffer
-     - 1.67 ns at slow_cold
-   * - IBIAS pin in power-down, 10 µA sunk
-     - 9.1 mV at slow_hot
+     - 1.85 ns at slow_cold
    * - wake-up, PD falling until VOUT stays within 0.1% of its settled level (VIN at 0.75 V, code 111111)
-     - 301.1 ns at slow_hot
+     - 294.3 ns at slow_hot
    * - the same with IBIAS 10% low (printed only)
-     - 297.7 ns at slow_hot
+     - 290.7 ns at slow_hot
+   * - the same after a 20 ns PD pulse (printed only)
+     - 293.9 ns at slow_hot, VOUT down to 0.137 V at slow_cold
    * - offset at VIN after a 2 µs power-down and the wake-up, 8 fixed-seed samples a corner
-     - 0.606 mV at slow_hot
+     - 0.542 mV at slow_hot
    * - change of that offset across the power-down
      - below 0.001 mV at every corner
 
@@ -175,14 +177,14 @@ Every corner is in the table "Power-down, IBIAS and the logic on their own suppl
 
 .. figure:: wake_tt.png
 
-   VOUT and the VDD current on the wake bench at tt, extracted core, PD falling at time zero with VIN at 0.75 V and the code held at 111111 (sign-off run of 2026-12-25 21:22; plot by ``make plots``).
+   VOUT and the VDD current on the wake bench at tt, extracted core, PD falling at time zero with VIN at 0.75 V and the code held at 111111 (sign-off run of 2026-12-26 04:04; plot by ``make plots``).
 
 Burst-mode use
 ~~~~~~~~~~~~~~
 
 1. After power-up, pulse RST_N low and raise EN as under Trim procedure. PD may already be high, or rise at any time during the search.
-2. Raise PD after the last conversion of a burst. The IBIAS source may stay on, since the bias block holds the pin a few millivolts above VSS, or the system may turn it off.
-3. Lower PD at least 1 µs before the first sample of the next burst. The SAR must not sample VOUT during the wake-up.
+2. Raise PD after the last conversion of a burst. The IBIAS source may stay on, because the bias block releases the pin and a PMOS-mirror source then carries only leakage at most 0.18 nA on the pd bench at the four corners and 2.3 nA at the crossings. A source whose current does not collapse when its output reaches its own supply must be turned off by the system.
+3. Lower PD at least 1 µs before the first sample of the next burst. The SAR must not sample VOUT during the wake-up. A PD pulse of any length costs a whole wake-up: after a 20 ns pulse VOUT dips to as low as 0.137 V (slow_cold) and returns to within 0.1% after up to 293.9 ns (slow_hot, wake bench), as long as after a long power-down, because the pulse already pulls the bias lines to VSS and O1 and D1 to VDD.
 4. The clock may stop while PD is high. PD must not change from 10 ns before to 10 ns after a rising CLK edge, because majortrim_cal reads it without a synchroniser so that the edge that first samples it takes no decision. Changing PD on the falling edge of CLK, or while CLK is stopped, meets this.
 5. A new calibration is needed only when the supply or temperature moves the offset, as after any search. A power-down with the code held does not.
 
@@ -256,43 +258,43 @@ Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unl
 
 .. include:: signoff.rst.inc
 
-The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 11.4% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 38.3 ns. The supply current includes 50 µA that the bias block's mirror draws from VDD.
+The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 11.5% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 38.0 ns. The supply current includes about 51 µA that the bias block's mirror draws from VDD.
 
-The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 0 V and returns it to 0.45 V and to 0.85 V. The slowest return is 73.4 ns, from the low rail to 0.45 V at slow_hot, and at the other three corners a return from the high rail is the slowest (65.8 ns to 69.0 ns). At the low rail M7C and M7 leave saturation, and on the way back the gate charge of M7 kicks VBN by up to 21 mV, which the line diode pulls back in about 10 ns. The tail that remains follows the cascode gate VBC, which moves by up to 341 mV during the overload. The kickback bench closes the sampling switch onto VOUT, held at 0.45 V and at 0.85 V, with the 2 pF array cleared to 0 V or charged to VDD. VOUT and the array are within 0.1% of their level after at most 47.8 ns (array from VDD onto 0.45 V, slow_hot). On the falling step of the settle bench VBC rises by at most 23.3 mV while M3's slewing current flows through MXP, and M7C keeps at least 60.4 mV over its VDSAT (slow_hot).
+The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 0 V and returns it to 0.45 V and to 0.85 V. The slowest return is 72.8 ns, from the low rail to 0.45 V at slow_hot, and at the other three corners a return from the high rail is the slowest (65.7 ns to 68.8 ns). At the low rail M7C and M7 leave saturation, and on the way back the gate charge of M7 kicks VBN by up to 21 mV, which the line diode pulls back in about 10 ns. The tail that remains follows the cascode gate VBC, which moves by up to 344 mV during the overload. The kickback bench closes the sampling switch onto VOUT, held at 0.45 V and at 0.85 V, with the 2 pF array cleared to 0 V or charged to VDD. VOUT and the array are within 0.1% of their level after at most 47.6 ns (array from VDD onto 0.45 V, slow_hot). On the falling step of the settle bench VBC rises by at most 23.2 mV while M3's slewing current flows through MXP, and M7C keeps at least 59.5 mV over its VDSAT (slow_hot).
 
 .. figure:: whole_tt.png
 
-   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the whole bench's timing run of 2026-12-25 after the sign-off run of 20:26, before the calibration switches gained their power-down switches.
+   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the ``make sim`` of the CI run of 2026-12-26 that made the sign-off run of 04:04.
 
 .. figure:: settle_tt.png
 
-   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-25 21:22; plot by ``make plots``, scripts/plot_curves.tcl).
+   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-26 04:04; plot by ``make plots``, scripts/plot_curves.tcl).
 
 .. figure:: loop_tt.png
 
-   Loop gain and phase at β = 1/3 at tt, extracted core, from the loop bench (sign-off run of 2026-12-25 21:22; plot by ``make plots``).
+   Loop gain and phase at β = 1/3 at tt, extracted core, from the loop bench (sign-off run of 2026-12-26 04:04; plot by ``make plots``).
 
 .. figure:: noise_tt.png
 
-   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, extracted core, from the noise bench (sign-off run of 2026-12-25 21:22; plot by ``make plots``).
+   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, extracted core, from the noise bench (sign-off run of 2026-12-26 04:04; plot by ``make plots``).
 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-25 21:22 to 21:42 (``make crossings SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 21:22) met every binding row and every row of the project's own at every crossing. The closest were the phase margin (59.2° at ff_0c_1v14_bcs), the noise (0.339 mV at ss_85c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C at VOUT = 0.45 V (54.4 mV at ff_85c_1v14_bcs) and of M7 (63.0 mV at ss_0c_1v14_bcs), and the settling (46.1 ns at ff_85c_1v14_wcs). On the falling step M7C kept 36.6 mV over its VDSAT at ff_85c_1v14_bcs, the least of any corner or crossing, and the overload recovery took at most 74.1 ns (ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.774 mV at ff_85c_1v14_wcs, codes 29 to 35, recovery after DONE at most 29.0 ns). The power-down current was at most 0.751 µA (ff_85c_1v14_bcs), nearly all of it leakage of the fast devices at 85 °C, and the IBIAS pin sat at 6.4 mV to 9.3 mV in power-down. The PSRR stretch row missed at every crossing (28.7 dB to 32.7 dB), as at the four corners.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, with 8 fixed-seed mismatch samples of the cal bench and 2 of every other bench, by ``make crossings`` (sweeps/crossings.toml, never run by CI). The run of 2026-12-26 03:19 to 03:30 (``make crossings SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-26 04:04) met every binding row and every row of the project's own at every crossing. The closest were the phase margin (59.7° at ff_0c_1v14_bcs), the noise (0.341 mV at ss_0c_1v14_bcs), the gain at VOUT = 0.85 V (60.8 dB at ss_85c_1v14_bcs, against the project's own 60 dB), the headroom of M7C at VOUT = 0.45 V (57.7 mV at ff_85c_1v14_bcs) and of M7 (63.1 mV at ss_0c_1v14_bcs), and the settling (46.1 ns at ff_85c_1v14_wcs). On the falling step M7C kept 32.9 mV over its VDSAT at ff_85c_1v14_bcs, the least of any corner or crossing, and the overload recovery took at most 73.5 ns (ff_85c_1v14_wcs). The calibration met its rows in all 56 samples (worst offset 0.894 mV at ff_85c_1v14_wcs, codes 31 to 35, recovery after DONE at most 28.5 ns). The power-down current was at most 0.749 µA (ff_85c_1v14_bcs), nearly all of it leakage of the fast devices at 85 °C, and the IBIAS source carried at most 2.3 nA in power-down (ff_85c_1v14_bcs and ff_85c_1v14_wcs). The PSRR stretch row missed at every crossing (28.9 dB to 32.7 dB), as at the four corners.
 
 .. include:: crossings.rst.inc
 
 Calibration over mismatch
 -------------------------
 
-The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-25 21:42 to 22:05 (``make mismatch SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-25 21:22) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.708 mV at slow_hot (mean 0.27 mV to 0.41 mV over the corners), against up to 1.54 mV before trim, and the codes ran from 29 to 36. All residuals but one were negative (offset_lsb −1.29 to +0.01 of a step, mean −0.58 to −0.75 at each corner), which is the decision bias of the trim procedure. The one positive residual, 0.004 mV at fast_cold, is within a hundredth of a step of zero. The samples are not those of the mismatch run before the power-down mode, because every added device takes its own draws from the same seeded sequence.
+The cal bench was run with 40 fixed-seed samples at each of the four corners by ``make mismatch`` (sweeps/mismatch.toml, never run by CI). The run of 2026-12-26 03:30 to 03:46 (``make mismatch SWEEP_JOBS=8``, schematic blocks with the extracted core, the same netlists as the sign-off run of 2026-12-26 04:04) met the done and offset rows in all 160 samples. The worst offset after calibration was 0.686 mV at slow_hot (mean 0.24 mV to 0.40 mV over the corners), against up to 2.10 mV before trim, and the codes ran from 27 to 37. All residuals but one were negative (offset_lsb −1.33 to +0.01 of a step, mean −0.51 to −0.75 at each corner), which is the decision bias of the trim procedure. The one positive residual, 0.005 mV at tt, is within a hundredth of a step of zero. The samples are not those of the mismatch run of 2026-12-25, because the bias block's input switch and the PMOS-mirror IBIAS source of the cal bench take their own draws from the same seeded sequence, so the spread before trim differs from that run's (1.54 mV at most then) without any change in the input pair.
 
 .. include:: mismatch.rst.inc
 
 .. figure:: mismatch_hist.png
 
-   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch`` (run of 2026-12-25 21:42 to 22:05).
+   Offset at VIN before trim and after calibration over the 160 samples of ``make mismatch`` (run of 2026-12-26 03:30 to 03:46).
 
 Model
 -----
@@ -325,11 +327,11 @@ The zero of RZ and CC lifts the loop gain above an integrator from about 10 MHz,
 
 The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V, trim held at code 32), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The figures of the model bench in the sign-off run are in the table "Real-number model, parameters and results" under Electrical characteristics. trim_sign is the sign of the DAC step, so −1 means that a higher code lowers the offset at VIN.
 
-The model settles the settle step in 33.0 ns against 32.3 ns for the transistors at tt (2.3%, against at most 15%, sign-off run of 2026-12-25 21:22). The model matches the settling time but not the shape of the step: it overshoots about 2% and approaches from above, while the transistors overshoot 0.9% and then undershoot about 1.2% before they enter the band. The specification compares the two at typical only. At the other corners the model bench printed 23.7% at slow_cold, 10.1% at slow_hot and 10.9% at fast_cold. At slow_cold the transistors' step leaves the 0.1% band for the last time on a ringing peak near 40 ns that reaches 0.41 mV against the band's 0.39 mV, so their settling time there moves by several nanoseconds with a small change in the circuit (35.7 ns with the previous bias block, 40.8 ns now).
+The model settles the settle step in 32.7 ns against 32.0 ns for the transistors at tt (2.2%, against at most 15%, sign-off run of 2026-12-26 04:04). The model matches the settling time but not the shape of the step: it overshoots about 2% and approaches from above, while the transistors overshoot 1.0% and then undershoot about 1.2% before they enter the band. The specification compares the two at typical only. At the other corners the model bench printed 24.4% at slow_cold, 10.0% at slow_hot and 10.8% at fast_cold. At slow_cold the transistors' step leaves the 0.1% band for the last time on a ringing peak near 40 ns that reaches 0.41 mV against the band's 0.39 mV, so their settling time there moves by several nanoseconds with a small change in the circuit (35.7 ns with the previous bias block, 40.8 ns now).
 
 .. figure:: model_tt.png
 
-   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench's timing run of 2026-12-25 after the sign-off run of 20:26, before the calibration switches gained their power-down switches (scripts/plot_model.tcl, which ``make model-plot`` runs after its own model bench).
+   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench that ``make model-plot`` ran on 2026-12-26 after the sign-off run of 04:04, on the same netlists (scripts/plot_model.tcl).
 
 Calibration logic
 -----------------
@@ -381,48 +383,8 @@ Metal2 and Metal5 have no space beside a wide line over a run above 1 µm, and T
 Runs made and not made
 ----------------------
 
-Each bench's CPU time at tt with nominal devices and the extracted core, measured on 2026-12-25 right after the sign-off run of 20:26, before the calibration switches gained their power-down switches (design review, R36), by ``signoff sim signoff/majortrim.toml BENCH --corner tt --samples 0`` (the command benches fsm, reset and flow without a corner) under GNU time, as user plus system time of signoff and its children, with one ngspice thread a run and the seventeen runs started together on 8 cores:
+Each bench's CPU time at tt and slow_cold, and how often a sign-off run runs it, is in the README under "CPU time of the benches" (timing runs of 2026-12-26). In the sign-off run of 2026-12-26 04:04, which CI made on a fresh clone with an empty HOME, signoff/majortrim.toml took 66.5 CPU-minutes and 13.1 minutes on 8 cores, the model, the logic, the flow and the four planted faults included, and signoff/core.toml 0.9 CPU-minutes. The whole of that CI run took 15.1 minutes and 69.3 CPU-minutes (user plus system).
 
-.. list-table::
-   :header-rows: 1
+The benches step only as finely as their figures need (design failures, "Settling figures lengthened by a 1 ns step"): settle at 0.1 ns, overload and kickback at 0.5 ns, wake and pd at 1 ns, whole at 20 ns through the calibration with a breakpoint every 2.5 ns through its step, pd_search at 20 ns and cal at 50 ns. On the cal bench at tt and slow_cold with nominal devices the offsets, codes, done time and recovery after DONE agreed within 0.001 mV and 0.01 ns at 5 ns, 20 ns and 50 ns (scratch copies of the cal deck, 2026-12-26, the one at slow_cold before the bias block changed). No such comparison was made at the other corners or with mismatch samples.
 
-   * - bench
-     - CPU time
-   * - openloop
-     - 12.9 s
-   * - loop
-     - 6.4 s
-   * - settle
-     - 140.4 s
-   * - noise
-     - 6.0 s
-   * - psrr
-     - 5.6 s
-   * - cal (with the power-down and the wake-up)
-     - 64.2 s
-   * - whole
-     - 142.9 s
-   * - overload
-     - 210.0 s
-   * - kickback
-     - 177.5 s
-   * - pd
-     - 20.6 s
-   * - wake (two transients)
-     - 30.1 s
-   * - pd_search (two searches with the co-simulated FSM)
-     - 127.3 s
-   * - model (command bench, with signoff's set-up)
-     - 135.3 s
-   * - fsm (no corner)
-     - 28.2 s
-   * - reset (no corner)
-     - 0.7 s
-   * - flow (no corner, the whole OpenROAD flow)
-     - 62.7 s
-   * - core_openloop (signoff/core.toml)
-     - 12.2 s
-
-The sign-off run of 2026-12-25 21:22 (``make signoff``, both configurations, the model, the logic, the flow and the five planted faults included) took 18.6 minutes on 8 cores and 115 CPU-minutes (user plus system).
-
-Not made: no corner with the sf or fs process was run, the noise was estimated only with VOUT at VCM, the kickback, wake and pd_search benches were not run at the crossings, pd_search was run with nominal devices only, a PD change inside a flip-flop's setup and hold window cannot be shown by the zero-delay FSM bench (design review, R34), and the PSRR stretch row is missed and stands in signoff/pending as out of reach.
+Not made: no corner with the sf or fs process was run, the noise was estimated only with VOUT at VCM, the kickback, wake and pd_search benches were not run at the crossings, the 20 ns PD pulse was run only on the wake bench with the code held at 111111, pd_search was run with nominal devices only, a PD change inside a flip-flop's setup and hold window cannot be shown by the zero-delay FSM bench (design review, R34), and the PSRR stretch row is missed and stands in signoff/pending as out of reach.

@@ -361,3 +361,12 @@ The first crossing run with the power-down mode (``make crossings SWEEP_JOBS=8``
 Cause. The power-down switches hold D1 and O1 at VDD, and the input pair's gates stayed at VCM through the series and GP switches, so M1 and M2 were on and the tail rose to 0.62 V. M5, with its gate at VSS, then leaked about 0.76 µA at that drain voltage (a copy of M5 at the schematic's size in a scratch deck of the crossing), because the lv NMOS leaks about 5 nA/µm at ff and 85 °C. Splitting the supply current by block put 0.97 µA of the 1.11 µA in the core.
 
 Fix. In power-down the series and GP switches open and two small NMOS switches pull GN and GP to VSS, so the pair is off in series with the tail (the tail fell to 65 mV in the scratch deck). The pd bench then gave 0.745 µA at ff_85c_1v14_bcs and 0.024 µA at tt, with the phase margin at fast_cold (58.9°), the noise at slow_cold (0.346 mV) and the wake-up at slow_hot (301 ns) unchanged. The rest is subthreshold leakage of the long NMOS devices (M5 with the pair off, M7, the DAC units) and of M6, which no switch of this size removes.
+
+Settling figures lengthened by a 1 ns step
+------------------------------------------
+
+The whole bench ran its whole record, calibration included, at a 1 ns maximum step, and gave 38.3 ns for the 0.1% settling of the step at tt against 32.3 ns on the settle bench, which takes the same step at 0.1 ns (sign-off run of 2026-12-25 21:22, extracted core). The two benches differ in the trim code (33 after calibration against 32), which moves the offset by half a millivolt and not the settling time. A trial of the overload bench at tt with a 1 ns step everywhere (scratch copy of its deck, 2026-12-26, before the bias block changed) gave 60.8 ns for the return from the high rail to 0.85 V against 55.2 ns at 0.1 ns.
+
+Cause. In these records the simulator takes the maximum step almost everywhere, since its truncation error allows more, so the step sets how finely the tail is followed. At 1 ns the last exit from the 0.4 mV band moved onto a different ripple of the tail.
+
+Fix. Each bench now steps as finely as its figure needs and no finer. The overload and kickback benches run at 0.5 ns, which gave the four overload returns within 0.6% of the 0.1 ns figures on the same deck (66.2 ns against 65.8 ns for the worst at tt), and the settle bench stays at 0.1 ns. The whole bench runs at 20 ns through the calibration, whose figures are levels and edge times, and a pulse train on a node of its own puts a breakpoint every 2.5 ns through the step, so the simulator's step stays at or below 1 ns there. It now gives 32.1 ns at tt and 41.6 ns at slow_cold against 32.0 ns and 40.8 ns on the settle bench (timing runs of 2026-12-26, ``signoff sim`` at each corner with nominal devices). In the sign-off run of 2026-12-26 04:04 the function rows read 32.1 ns at tt (38.3 ns before) and 42.2 ns at worst (slow_hot, 43.2 ns at slow_cold before). The bias block changed in the same work and moved the settle bench by less than 1%, so nearly all of the change comes from the step.

@@ -27,8 +27,8 @@ record::run plot_curves {
     set vout [record::column $record v(vout)]
     set rows {}
     foreach time $times value $vout {
-        if {$time >= 0.95e-6} {
-            lappend rows [format "%.6g %.6g" [expr {1e9 * ($time - 1e-6)}] $value]
+        if {$time >= 0.15e-6} {
+            lappend rows [format "%.6g %.6g" [expr {1e9 * ($time - 0.2e-6)}] $value]
         }
     }
     write_table [file join $work settle_$corner.txt] $rows
