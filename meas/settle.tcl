@@ -130,8 +130,11 @@ record::run settle {
 
     # worst settling over the windows whose names match, each {figure ?pattern?}
     set groups {}
+    if {[catch {llength [dict get $options worst]}]} {
+        record::fail "--worst is a list of {figure ?pattern?}"
+    }
     foreach group [dict get $options worst] {
-        if {[llength $group] ni {1 2}} {
+        if {[catch {llength $group} size] || $size ni {1 2}} {
             record::fail "worst '$group' is not {figure ?pattern?}"
         }
         lassign $group figure pattern

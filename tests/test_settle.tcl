@@ -106,6 +106,8 @@ check_figure settle.windows.own_signal $result settle_ns $slow 0.01
 # refusals
 check_fails settle.windows.past_end [windows settle_two.txt {{rise 100e-9 600e-9} {late 700e-9 1300e-9}}] \
     {not settled or truncated}
+check_fails settle.windows.bad_worst [windows settle_two.txt $riseFall --worst {{settle_ns r* f*}}] {not \{figure}
+check_fails settle.windows.unbalanced_worst [windows settle_two.txt $riseFall --worst "\{settle_ns"] {list of \{figure}
 check_fails settle.windows.no_match [windows settle_two.txt $riseFall --worst {{late_ns l*}}] {no window matches}
 check_fails settle.windows.same_name [windows settle_two.txt {{rise 100e-9 600e-9} {rise 700e-9 1200e-9}}] {new word}
 check_fails settle.windows.bad_window [windows settle_two.txt {{rise 100e-9}}] {not \{name start end}
