@@ -95,20 +95,22 @@ tables:
 clean:
 	rm -rf build
 
-# drawn core: magic builds the .mag and gds, then EXTBlock is added around the rppd
+# drawn blocks: magic builds each .mag and gds, then EXTBlock is added around the rppd
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
+LEAVES     := majortrim_core majortrim_bias majortrim_gain majortrim_calsw majortrim_detect majortrim_pdgate
+DRAWN      := $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).tcl),$(leaf)))
 
-layout: $(LAYOUT_DIR)/majortrim_core.gds
+layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
 # magic exits with 0 after a script error, so its log is searched and the gds must be new
-$(LAYOUT_DIR)/majortrim_core.gds: layout/majortrim_core.tcl layout/extblock.py
-	rm -rf $(LAYOUT_DIR)
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p $(LAYOUT_DIR)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/majortrim_core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
-	! grep -E 'Error|must be' $(LAYOUT_DIR)/magic.log
-	test -f $@ && test -f $(LAYOUT_DIR)/majortrim_core.mag
+	rm -f $@ $(LAYOUT_DIR)/$*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1
+	! grep -E 'Error|must be' $(LAYOUT_DIR)/$*.log
+	test -f $@ && test -f $(LAYOUT_DIR)/$*.mag
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # the project's own measure of the substrate-tie distance and the wide-metal spaces; the kit's
