@@ -8,5 +8,4 @@ XRIN VIN X VSS rppd w=2u l=30.4u
 XRF1 X RM VSS rppd w=2u l=30.4u
 XRF2 RM VOUT VSS rppd w=2u l=30.4u
 
-XW1 X VSS cparasitic c=10f
 .ends majortrim_gain

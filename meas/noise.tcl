@@ -1,26 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] record.tcl]
-
-# (exp(x) - 1) / x, with the series near zero where the quotient cancels
-proc growth {x} {
-    if {abs($x) < 1e-6} {
-        return [expr {1.0 + $x / 2.0 + $x * $x / 6.0}]
-    }
-    return [expr {(exp($x) - 1.0) / $x}]
-}
-
-# power between fa and fb inside the interval (f1, p1) to (f2, p2)
-proc intervalPower {f1 p1 f2 p2 fa fb} {
-    if {$p1 <= 0 || $p2 <= 0} {
-        # a power law needs both ends positive, so fall back to a straight line
-        set pa [expr {$p1 + ($p2 - $p1) * ($fa - $f1) / ($f2 - $f1)}]
-        set pb [expr {$p1 + ($p2 - $p1) * ($fb - $f1) / ($f2 - $f1)}]
-        return [expr {0.5 * ($pa + $pb) * ($fb - $fa)}]
-    }
-    set slope [expr {log($p2 / $p1) / log($f2 / $f1)}]
-    set pa [expr {$p1 * pow($fa / $f1, $slope)}]
-    set span [expr {log($fb / $fa)}]
-    return [expr {$pa * $fa * $span * [growth [expr {($slope + 1.0) * $span}]]}]
-}
+source [file join [file dirname [file normalize [info script]]] band.tcl]
 
 record::run noise {
     set options [record::options $argv {from 1e3 to 1e9 name out_rms_mv} {file}]
@@ -48,18 +27,7 @@ record::run noise {
     set from [record::clamp $frequencies $from]
     set to [record::clamp $frequencies $to]
 
-    set power 0.0
-    for {set i 1} {$i < [llength $frequencies]} {incr i} {
-        set f1 [lindex $frequencies $i-1]
-        set f2 [lindex $frequencies $i]
-        set fa [expr {max($f1, $from)}]
-        set fb [expr {min($f2, $to)}]
-        if {$fb <= $fa} {
-            continue
-        }
-        set power [expr {$power + [intervalPower $f1 [expr {[lindex $densities $i-1] ** 2}] \
-                                                $f2 [expr {[lindex $densities $i] ** 2}] $fa $fb]}]
-    }
+    set power [bandPower $frequencies $densities $from $to]
 
     record::emit [dict get $options name] [expr {1e3 * sqrt($power)}]
 }
