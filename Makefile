@@ -101,6 +101,8 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 LEAVES     := majortrim_core majortrim_bias majortrim_gain majortrim_calsw majortrim_detect majortrim_pdgate
 DRAWN      := $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).tcl),$(leaf)))
+# the cells that hold an rppd resistor, and the macro that holds those cells
+RPPD_CELLS := majortrim_core majortrim_bias majortrim_gain majortrim_top
 
 layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
@@ -111,7 +113,7 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1
 	! grep -E 'Error|must be' $(LAYOUT_DIR)/$*.log
 	test -f $@ && test -f $(LAYOUT_DIR)/$*.mag
-	$(PYTHON_EXE) layout/extblock.py $@
+	$(if $(filter $*,$(RPPD_CELLS)),$(PYTHON_EXE) layout/extblock.py $@)
 
 # the project's own measure of the substrate-tie distance and the wide-metal spaces; the kit's
 # drc in signoff stays the judge of both rules

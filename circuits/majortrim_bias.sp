@@ -43,6 +43,4 @@ XSI I PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XSP P PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XSN VBN PD VSS VSS sg13_lv_nmos w=2u l=0.13u
 XSD VBD PD VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-XW1 VBN VSS cparasitic c=20f
 .ends majortrim_bias
