@@ -16,7 +16,7 @@ SIM_DIR        := build/signoff/majortrim.sim.whole/spec/whole/tt
 # debian packages behind the targets, as command:package
 PACKAGES       := make:make g++:g++ tclsh:tcl gnuplot:gnuplot-nox
 
-.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables plots
+.PHONY: all setup test meas-test signoff sim plot crossings mismatch clean layout layout-rules layout-png tables plots schematic-run macro-check
 
 all: cosim model layout fsm
 
@@ -60,7 +60,12 @@ signoff: all
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not green"; exit 1; }; \
 	done
 
-test: setup layout-rules meas-test signoff
+test: setup layout-rules meas-test signoff macro-check
+
+# the macro's settling, extracted flat, within 5% of the same bench with each leaf extracted alone
+macro-check:
+	tclsh scripts/macro_settle.tcl --macro build/signoff/top --leaves build/signoff/majortrim --limit 5 \
+	  > build/macro_settle.txt && cat build/macro_settle.txt
 
 # sweeps beyond sign-off, kept out of signoff/ so that CI never runs them
 # SWEEP_CORNERS (names with commas between them) and SWEEP_SAMPLES shorten a trial run
@@ -87,10 +92,18 @@ crossings mismatch: setup all
 	  --corners "$(SWEEP_CORNERS)" --samples "$(SWEEP_SAMPLES)" --command "$(SWEEP_COMMAND)" \
 	  --doc $(if $(SWEEP_TRIAL),build/sweeps,doc)
 
-# the datasheet's tables from the last sign-off run of signoff/majortrim.toml
+# the same configuration with every block simulated from its schematic, for the rows by view
+schematic-run:
+	tclsh scripts/schematic_config.tcl signoff/majortrim.toml build/schematic
+	signoff run build/schematic/majortrim_schematic.toml --only spec
+
+# the datasheet's tables from the last sign-off run of signoff/majortrim.toml, and every row from
+# that run and the last schematic run side by side in the datasheet and the README
 tables:
 	tclsh scripts/signoff_tables.tcl --run build/signoff/majortrim --out doc/signoff.rst.inc \
 	  --date "$$(date -u -r build/signoff/majortrim/report.json '+%Y-%m-%d %H:%M')"
+	tclsh scripts/view_tables.tcl --layout build/signoff/majortrim --schematic build/signoff/majortrim_schematic \
+	  --rst doc/views.rst.inc --readme README.md
 
 clean:
 	rm -rf build
@@ -104,7 +117,9 @@ DRAWN      := $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).tcl),$(lea
 # the cells that hold an rppd resistor, and the macro that holds those cells
 RPPD_CELLS := majortrim_core majortrim_bias majortrim_gain majortrim_top
 
-layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_DIR)/majortrim_top.gds
+
+$(LAYOUT_DIR)/majortrim_top.gds: $(LEAVES:%=$(LAYOUT_DIR)/%.gds)
 
 # magic exits with 0 after a script error, so its log is searched and the gds must be new
 $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py

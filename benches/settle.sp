@@ -1,18 +1,7 @@
 * settle: closed-loop step with the trim held at 100000
 
-vdd vdd 0 {vdd}
-ib vdd ibias 10u
-xvcm vcm 0 vcm_ref
-.include benches/harness.inc
-
-* output 0.45 V to 0.85 V at 0.2 us, back at 0.7 us
-vsig sig 0 pwl(0 0.75 0.2u 0.75 0.201u 0.55 0.7u 0.55 0.701u 0.75)
-rsig sig vin 50
-
-xdut vdd 0 ibias vcm vin vout t0 t1 t2 t3 t4 t5 cal preset det 0 majortrim_top
+.include benches/settle_step.inc
 .include circuits/majortrim_top.sp
-xlogic t0 t1 t2 t3 t4 t5 cal preset vdd 0 static_logic
-xload vout vdd 0 sar_load
 
 * m7c during the steps
 * vbc rises while m3's slewing current flows through mxp, so m7c is watched on a copy at the

@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| settling of the step | at most 100 | 40.0 | ns | slow_hot | 34.0 | 40.0 | met |
+| phase margin | at least 55 | 58.5 | fast_cold | met |
+| supply rejection at 1 MHz | at least 40 | 28.1 | dB | slow_hot | 28.1 | 32.5 | pending |

@@ -1,0 +1,1 @@
+# readme without markers
