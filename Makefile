@@ -133,11 +133,15 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 # the project's own measure of the substrate-tie distance and the wide-metal spaces; the kit's
 # drc in signoff stays the judge of both rules
 layout-rules: layout
-	tclsh layout/rules.tcl $(LAYOUT_DIR)/majortrim_core.mag | tee $(LAYOUT_DIR)/rules.txt
+	tclsh layout/rules.tcl $(LAYOUT_DIR)/majortrim_top.mag | tee $(LAYOUT_DIR)/rules.txt
 
-layout-png: doc/majortrim_core_layout.png
+# the layout plots and the macro's pin table for the datasheet
+layout-png: doc/majortrim_core_layout.png doc/majortrim_top_layout.png doc/macro_pins.rst.inc
 
-doc/majortrim_core_layout.png: $(LAYOUT_DIR)/majortrim_core.gds layout/plot.py
+doc/macro_pins.rst.inc: $(LAYOUT_DIR)/majortrim_top.gds layout/pins.py
+	$(PYTHON_EXE) layout/pins.py $< $@
+
+doc/%_layout.png: $(LAYOUT_DIR)/%.gds layout/plot.py
 	klayout -b -r layout/plot.py -rd gds=$< -rd png=$@
 
 # the datasheet's curves at tt from the last sign-off run of signoff/majortrim.toml

@@ -42,10 +42,10 @@ set trims {
 }
 set y_trim 38.63
 
-# the core's supplies are taken from its right trunks on metal5, across the channel's tracks
-set x_core_vdd 146.0
+# the core's supplies come down from its left trunks on metal5, across the channel's tracks
+set x_core_vdd -4.0
 set y_core_vdd 35.1
-set x_core_vss 144.5
+set x_core_vss -2.5
 set y_core_vss -2.3
 
 set pitch 1.2
@@ -126,11 +126,6 @@ set bottom $y_leaves
 foreach {name cell left right} $leaves {
     lassign $outline($name) x1 y1 x2 y2
     set x [expr {$x + $pitch * [llength $left]}]
-    # the core's supply columns come down between two leaves
-    set x_end [expr {$x + $x2 - $x1 + $pitch * [llength $right]}]
-    if {$x - $pitch * [llength $left] < $x_core_vdd + 1.0 && $x_end > $x_core_vss - 1.0} {
-        set x [expr {$x_core_vdd + 1.0 + $pitch * [llength $left]}]
-    }
     set y [expr {$y_leaves - ($y2 - $y1)}]
     instance $name $cell $x $y
     set offset($name) [list [expr {$x - $x1}] [expr {$y - $y1}]]
