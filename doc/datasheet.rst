@@ -351,13 +351,53 @@ The flow bench (flow/run.tcl) takes the FSM through the stock OpenROAD flow on s
 Layout
 ------
 
+.. figure:: majortrim_top_layout.png
+
+   The macro majortrim_top as ``make layout`` draws it from layout/majortrim_top.tcl and the block scripts (plot by ``make layout-png``).
+
+The macro measures 163.5 µm by 145.7 µm (23,823 µm² over its outline) with the core's origin at its own, from (−5.30, −61.89) µm to (158.24, 83.78) µm. The core lies at the top. The five leaves sit in one row below it, from left to right majortrim_bias, majortrim_gain, majortrim_calsw, majortrim_pdgate and majortrim_detect, with their tops level. Between the core and the leaves a channel carries one Metal4 track for each net that joins them (GN, GP, VBN, VBD, PDB, CALG, PRESETG, PD and VOUT), and Metal5 columns run from the leaves' ports up to the tracks and from the tracks into the core, which they cross only on Metal5. Inside the blocks the wiring is on Metal1 to Metal4, and the MIM capacitors (CC, the bias block's decoupling) put their top plates on TopMetal1 over their Metal5 bottom plates, so Metal5 is left free over the core outside RZ and CC. VDD runs on a Metal3 strap between the channel and the leaves and VSS on one below the leaves, each 1 µm wide, and both reach the core's left supply trunks through 1 µm Metal5 columns with via arrays. The trim inputs rise on Metal5 through the core to its top edge, and the other pins leave at the left or bottom edge.
+
+.. include:: macro_pins.rst.inc
+
+The leaves, each with its own row in signoff/leaves.toml (sign-off run of 2026-12-26 05:58, extracted layouts, every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - matching and placement
+     - own row, worst
+   * - majortrim_bias
+     - 58.7 µm by 43.8 µm
+     - reference and copy pairs on one diffusion with their cascodes above, MP1 on the middle drain of MP2, the line diode XML beside its decoupling XCBN
+     - line current against four times IBIAS, 2.64% (fast_cold), at most ±5%
+   * - majortrim_gain
+     - 18.2 µm by 37.0 µm
+     - RF1, RIN and RF2 as three equal rppd units (2 µm by 30.4 µm) in one row between two dummies
+     - RF over RIN against 2, −4.7·10⁻⁵ % (slow_hot), within ±0.1%
+   * - majortrim_calsw
+     - 32.0 µm by 18.5 µm
+     - series switch and GP switch in the same two rows of 5 µm fingers with vertical poly, logic at the left
+     - series on-resistance with X at VCM, 452 Ω (slow_cold), at most 500 Ω
+   * - majortrim_pdgate
+     - 12.4 µm by 6.7 µm
+     - one row of one-finger devices
+     - gated CAL or PRESET high after PD, 0.74 ns (slow_cold), at most 20 ns
+   * - majortrim_detect
+     - 9.2 µm by 5.2 µm
+     - one row of one-finger devices
+     - supply current while CAL is low, 0.39 nA (fast_cold), at most 10 nA
+
+signoff/top.toml judges the macro: the kit's DRC and LVS of the whole macro, and the settle bench with the macro extracted flat at tt, slow_hot and fast_cold. ``make macro-check`` (scripts/macro_settle.tcl) then holds that settling within 5% of the same bench with each leaf extracted alone in the sign-off run of signoff/majortrim.toml; the figures are under "Figures by view" below.
+
 .. figure:: majortrim_core_layout.png
 
    The core as ``make layout`` draws it from layout/majortrim_core.tcl (plot by ``make layout-png``).
 
 The core measures 152.0 µm by 87.7 µm (13,324 µm²). The input pair sits in a two-dimensional common centroid (ABBA over BAAB) with dummies at the row ends, and M5 below it shares the VBN gate line with M7. The mirror is interdigitated between dummies with MXP beside it, and M6 runs along the same NWell row. M7C sits above M7 with its bias diode MXN in the gap between the columns. The 64 active DAC units (63 plus the half-step unit) form one array in a ring of dummies, with each binary group point-symmetric about the centre. RZ and CC lie to the right of the DAC, between the O1 gate line and the VOUT trunk. The power-down switches of O1 and D1 sit in the NWell of the logic row, left of the first trim slice, with short risers to the O1 and D1 buses, and they add about 1 fF to each node on the extracted core.
 
-signoff/core.toml judges the drawn core: the kit's KLayout DRC finds no error, LVS matches 62 devices and 16 ports, and the extracted core alone has 65.9 dB of open-loop gain at slow_hot with a kit bias diode in the bench. The project's own script (layout/rules.tcl, run by ``make layout-rules``) measures two of the kit's rules on the same layout (run of 2026-12-25 on the built core):
+signoff/core.toml judges the drawn core: the kit's KLayout DRC finds no error, LVS matches 62 devices and 16 ports, and the extracted core alone has 65.9 dB of open-loop gain at slow_hot with a kit bias diode in the bench. The project's own script (layout/rules.tcl, run by ``make layout-rules``) measures two of the kit's rules on the whole macro, flattened, core and leaves included (run of 2026-12-26 06:01 on the built macro):
 
 .. list-table::
    :header-rows: 1
@@ -366,19 +406,25 @@ signoff/core.toml judges the drawn core: the kit's KLayout DRC finds no error, L
      - measured
      - limit
    * - largest distance from an N+ area outside an NWell to a substrate tie (LU.b)
-     - 7.02 µm
+     - 12.85 µm
      - at most 20 µm
    * - smallest space beside a wide line, Metal1
      - 0.400 µm
      - at least 0.22 µm
+   * - smallest space beside a wide line, Metal2
+     - 1.015 µm
+     - at least 0.24 µm
    * - smallest space beside a wide line, Metal3
      - 0.275 µm
      - at least 0.24 µm
    * - smallest space beside a wide line, Metal4
-     - 0.500 µm
+     - 0.400 µm
+     - at least 0.24 µm
+   * - smallest space beside a wide line, Metal5
+     - 0.400 µm
      - at least 0.24 µm
 
-Metal2 and Metal5 have no space beside a wide line over a run above 1 µm, and TopMetal2 has no line wider than 5 µm. The kit's LU.b check flags only N+ shapes that lie wholly beyond 20 µm of every tie, so the script's figure is the stricter of the two.
+TopMetal2 has no line wider than 5 µm. On the core alone the same script gives 7.02 µm for LU.b, so the largest distance lies in a leaf. The kit's LU.b check flags only N+ shapes that lie wholly beyond 20 µm of every tie, so the script's figure is the stricter of the two.
 
 Runs made and not made
 ----------------------

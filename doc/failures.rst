@@ -370,3 +370,69 @@ The whole bench ran its whole record, calibration included, at a 1 ns maximum st
 Cause. In these records the simulator takes the maximum step almost everywhere, since its truncation error allows more, so the step sets how finely the tail is followed. At 1 ns the last exit from the 0.4 mV band moved onto a different ripple of the tail.
 
 Fix. Each bench now steps as finely as its figure needs and no finer. The overload and kickback benches run at 0.5 ns, which gave the four overload returns within 0.6% of the 0.1 ns figures on the same deck (66.2 ns against 65.8 ns for the worst at tt), and the settle bench stays at 0.1 ns. The whole bench runs at 20 ns through the calibration, whose figures are levels and edge times, and a pulse train on a node of its own puts a breakpoint every 2.5 ns through the step, so the simulator's step stays at or below 1 ns there. It now gives 32.1 ns at tt and 41.6 ns at slow_cold against 32.0 ns and 40.8 ns on the settle bench (timing runs of 2026-12-26, ``signoff sim`` at each corner with nominal devices). In the sign-off run of 2026-12-26 04:04 the function rows read 32.1 ns at tt (38.3 ns before) and 42.2 ns at worst (slow_hot, 43.2 ns at slow_cold before). The bias block changed in the same work and moved the settle bench by less than 1%, so nearly all of the change comes from the step.
+
+Series switch above its 500 Ω budget at slow_cold
+-------------------------------------------------
+
+The first draw of majortrim_calsw came with its own row, the on-resistance of the series switch from X to GN with X at VCM (calsw_series bench), against the plan's budget of 500 Ω at slow_cold. The switch of the first cut (NMOS 10 µm, PMOS 20 µm) gave 1109 Ω at slow_cold and 703 Ω at slow_hot, drawn and on the schematic alike (run of ``signoff run`` on a copy of signoff/leaves.toml holding that leaf alone, 2026-12-26 05:45).
+
+Cause. At 1.14 V with X at 0.65 V the NMOS has about 0.49 V of gate drive, within a few tens of millivolts of its threshold at 0 °C, and the PMOS carries nearly all of the current with about 0.65 V. The width had been set for the noise budget, which the output noise row met, and the resistance itself had not been measured.
+
+Attempts, each with the switch on the schematic: calsw_series at slow_cold and the loop bench at fast_cold, where the phase margin is least (``signoff sim`` on copies of the two configurations in build/, 2026-12-26 05:50 to 05:54). The phase margin must stay at or above 57.75°, 5% over the specification's 55°.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS, PMOS width
+     - on-resistance
+     - phase margin
+     - result
+   * - 10 µm, 20 µm (first cut)
+     - 1109 Ω
+     - 58.9°
+     - budget missed
+   * - 30 µm, 60 µm
+     - 368 Ω (drawn)
+     - 57.3°
+     - margin on the phase margin lost, by the capacitance that the switch adds to X
+   * - 20 µm, 40 µm
+     - 552 Ω
+     - 58.2°
+     - budget missed
+   * - 10 µm, 40 µm
+     - 563 Ω
+     - 58.5°
+     - budget missed
+   * - 5 µm, 50 µm
+     - 456 Ω
+     - 58.3°
+     - met, but 1.75 kΩ with X at 0.55 V
+   * - 10 µm, 60 µm
+     - 378 Ω
+     - 57.9°
+     - met, with little margin on the phase margin
+   * - 10 µm, 50 µm
+     - 452 Ω
+     - 58.2°
+     - met, kept
+
+Fix. The PMOS is 50 µm in ten 5 µm fingers and the NMOS stays at 10 µm. At slow_cold NMOS width buys little: 10 µm more of it lowered the resistance by 2% and cost 0.3° (20 µm and 40 µm against 10 µm and 40 µm), while 5 µm less left the resistance at X = 0.55 V, where the NMOS matters more, at 1.75 kΩ. The GP switch stays at 40 µm and 80 µm, outside the loop.
+
+Lone via pads of the bias leaf below the metal area rules
+---------------------------------------------------------
+
+The first draw of majortrim_bias failed the kit's DRC with four Metal1 pads under the minimum area (0.074 µm² against 0.09 µm², the poly contacts of the one-finger power-down switches), eight Metal2 pads (0.086 µm² against 0.144 µm², the via2 on the gate contacts of the cascode pair and of the input switch, and on both ends of the VBD filter resistor) and one TopMetal1 corner (1.58 µm across against 1.64 µm, where the strap to the top plate of the VBD capacitor ended 1.2 µm inside the plate).
+
+Cause. The kit's via procedures draw only the enclosure of the cut, and the gate contacts carry no Metal2 of their own. The first padding of the Metal2 pads, widened to 0.5 µm, came within 0.06 µm of the drain columns (M2.b).
+
+Fix. The Metal1 pads are 0.42 µm by 0.26 µm, the Metal2 gate pads are drawn 0.37 µm long away from the device instead of wider, the resistor's end pads are 0.6 µm by 0.5 µm, and the TopMetal1 strap reaches 1.8 µm into the plate. The block then passed DRC and LVS.
+
+Macro's VBD landing on the opening of the gate plate
+----------------------------------------------------
+
+The first macro failed DRC with an isolated Metal4 pad (M4.d) where the VBD column came down at (40 µm, 60 µm). The core's VBD Metal4 is a U around the DAC, open in the middle, and its bounding box had been read as a solid plate. The column now lands on the right leg of the U at 45.05 µm.
+
+Macro script that loaded a stray copy of itself
+-----------------------------------------------
+
+A trial of the macro script saved the cell with a path as its name, which Magic took as the cell's new name, and left majortrim_top.mag in the project's root. The next build found that file first on Magic's search path, placed every leaf a second time on top of the first, and wrote an empty GDS. The script now sets the cell's file path to build/layout and writes the macro alone, and the stray file was deleted. The leaves are written only by their own scripts, since a macro that rewrote them would change make's targets behind its back.
