@@ -3,19 +3,21 @@
 # the core is crossed only on metal5, which it leaves free outside RZ and CC
 source layout/draw.tcl
 
-# leaves from left to right; each side lists {port net direction}, where up goes to the net's
-# track and down to a pin on the bottom edge
+# leaves from left to right, as placed or mirrored left to right; each side of the placed leaf
+# lists {port net direction}, where up goes to the net's track and down to a pin on the bottom
+# edge. the switches and the gain are mirrored, so that GN leaves next to its pin on the core and
+# X is short
 set leaves {
-    XBIAS  majortrim_bias   {{PD PD up} {PDB PDB up}}
-                            {{VBN VBN up} {VBD VBD up}}
-    XGAIN  majortrim_gain   {{VIN VIN down}}
-                            {{VOUT VOUT both} {X X none}}
-    XCALSW majortrim_calsw  {{X X none} {VCM VCM down} {CAL CALG up} {PD PD up} {PDB PDB up}}
-                            {{GN GN up} {GP GP up}}
-    XPDG   majortrim_pdgate {{PD PD both} {CAL CAL down} {PRESET PRESET down}}
-                            {{PDB PDB up} {CALG CALG up} {PRESETG PRESETG up}}
-    XDET   majortrim_detect {{VOUT VOUT up} {CAL CALG up}}
-                            {{DET DET down}}
+    XCALSW majortrim_calsw  mirrored {{GN GN up} {GP GP up}}
+                                     {{X X none} {VCM VCM down} {CAL CALG up} {PD PD up} {PDB PDB up}}
+    XGAIN  majortrim_gain   mirrored {{VOUT VOUT both} {X X none}}
+                                     {{VIN VIN down}}
+    XBIAS  majortrim_bias   placed   {{PD PD up} {PDB PDB up} {IBIAS IBIAS down}}
+                                     {{VBN VBN up} {VBD VBD up}}
+    XPDG   majortrim_pdgate placed   {{PD PD both} {CAL CAL down} {PRESET PRESET down}}
+                                     {{PDB PDB up} {CALG CALG up} {PRESETG PRESETG up}}
+    XDET   majortrim_detect placed   {{VOUT VOUT up} {CAL CALG up}}
+                                     {{DET DET down}}
 }
 
 # where each net lands on the core, as the layer of the pin and its position
@@ -52,14 +54,14 @@ set pitch 1.2
 set y_track0 -5.0
 set y_vdd [expr {$y_track0 - [llength $tracks] - 0.5}]
 set y_leaves [expr {$y_vdd - 1.3}]
-set x_leaves -1.0
+set x_leaves 1.4
 
 
 # each leaf's outline and port labels, in microns in its own frame
 
 addpath build/layout
 units microns
-foreach {name cell left right} $leaves {
+foreach {name cell orientation left right} $leaves {
     load $cell
     select top cell
     set outline($name) [box values]
@@ -75,22 +77,46 @@ foreach {name cell left right} $leaves {
 
 begin majortrim_top
 
-proc instance {name cell x y} {
+proc instance {name cell x y {orientation placed}} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell
     identify $name
+    if {$orientation eq "mirrored"} {
+        select cell $name
+        sideways
+        move to [um $x] [um $y]
+    }
     select clear
 }
 
+# a port's position in the macro, from its label in the leaf's own frame
 proc leafport {name label} {
     lassign [dict get $::labels($name) $label] x y
-    lassign $::offset($name) dx dy
-    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+    lassign $::outline($name) x1 y1 x2 y2
+    lassign $::edge($name) left
+    if {$::mirror($name)} {
+        set x [expr {$left + $x2 - $x}]
+    } else {
+        set x [expr {$left + $x - $x1}]
+    }
+    return [list $x [expr {$::base($name) + $y - $y1}]]
 }
 
-proc column {x y1 y2} {
-    rect m5 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
+# a metal5 column, refused where it would come within the metal5 space of another net's column
+proc column {net x y1 y2 {half 0.2}} {
+    set low [expr {min($y1, $y2) - 0.21}]
+    set high [expr {max($y1, $y2) + 0.21}]
+    foreach other $::columns {
+        lassign $other other_net other_x other_low other_high other_half
+        if {$other_net ne $net && abs($x - $other_x) < $half + $other_half + 0.21
+                && $low < $other_high && $other_low < $high} {
+            error "the $net column at x = $x meets the $other_net column at x = $other_x"
+        }
+    }
+    lappend ::columns [list $net $x $low $high $half]
+    rect m5 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
+set columns {}
 
 proc track_y {net} {
     return [expr {$::y_track0 - [lsearch -exact $::tracks $net]}]
@@ -123,12 +149,13 @@ instance XCORE majortrim_core $core_left $core_bottom
 
 set x $x_leaves
 set bottom $y_leaves
-foreach {name cell left right} $leaves {
+foreach {name cell orientation left right} $leaves {
     lassign $outline($name) x1 y1 x2 y2
     set x [expr {$x + $pitch * [llength $left]}]
     set y [expr {$y_leaves - ($y2 - $y1)}]
-    instance $name $cell $x $y
-    set offset($name) [list [expr {$x - $x1}] [expr {$y - $y1}]]
+    instance $name $cell $x $y $orientation
+    set mirror($name) [expr {$orientation eq "mirrored"}]
+    set base($name) $y
     set edge($name) [list $x [expr {$x + $x2 - $x1}]]
     set bottom [expr {min($bottom, $y)}]
     set x [expr {$x + $x2 - $x1 + $pitch * [llength $right]}]
@@ -140,7 +167,7 @@ set macro_bottom [expr {$y_vss - 1.0}]
 
 # ports to their columns: a stub on the port's metal, then a stack to metal5
 
-foreach {name cell left right} $leaves {
+foreach {name cell orientation left right} $leaves {
     lassign $edge($name) x_left x_right
     foreach side {left right} exits [list $left $right] {
         set k 0
@@ -157,12 +184,12 @@ foreach {name cell left right} $leaves {
             stub $layer $x_port $x_column $y_port
             stack [level $layer] 5 $x_column $y_port
             if {$direction in {up both}} {
-                column $x_column $y_port [track_y $net]
+                column $net $x_column $y_port [track_y $net]
                 via 4 $x_column [track_y $net]
                 lappend taps($net) $x_column
             }
             if {$direction in {down both}} {
-                column $x_column $y_port $macro_bottom
+                column $net $x_column $y_port $macro_bottom
                 set pin($net) [list m5 $x_column [expr {$macro_bottom + 0.3}]]
             }
         }
@@ -172,7 +199,7 @@ foreach {name cell left right} $leaves {
 # X from the gain to the calibration switches, jogging on metal4 in the gain's slot
 lassign $xs(XGAIN,X) x_gain y_gain
 lassign $xs(XCALSW,X) x_calsw y_calsw
-set x_jog [expr {[lindex $edge(XGAIN) 1] + 2 * $pitch - 0.4}]
+set x_jog [expr {[lindex $edge(XGAIN) 0] - 2 * $pitch + 0.4}]
 stub m3 $x_gain $x_jog $y_gain
 stub m3 $x_jog $x_calsw $y_calsw
 via 3 $x_jog $y_gain
@@ -189,7 +216,7 @@ foreach net $tracks {
         lassign [dict get $core_pins $net] layer x_pin y_pin
         lappend xs_net $x_pin
         via 4 $x_pin $y
-        column $x_pin $y $y_pin
+        column $net $x_pin $y $y_pin
         if {$layer eq "m4"} {
             via 4 $x_pin $y_pin
         } else {
@@ -206,7 +233,7 @@ foreach {name x_pin x_column} $trims {
     stack 1 3 $x_pin $y_trim
     stub m3 $x_pin $x_column $y_trim
     stack 3 5 $x_column $y_trim
-    column $x_column $y_trim $core_top
+    column $name $x_column $y_trim $core_top
     set pin($name) [list m5 $x_column [expr {$core_top - 0.3}]]
 }
 
@@ -215,8 +242,8 @@ foreach {name x_pin x_column} $trims {
 
 rect m3 $core_left [expr {$y_vdd - 0.5}] $macro_right [expr {$y_vdd + 0.5}]
 rect m3 $core_left [expr {$y_vss - 0.5}] $macro_right [expr {$y_vss + 0.5}]
-foreach x [list $x_core_vdd $x_core_vss] y_core [list $y_core_vdd $y_core_vss] y_strap [list $y_vdd $y_vss] {
-    rect m5 [expr {$x - 0.5}] [expr {$y_strap - 0.5}] [expr {$x + 0.5}] [expr {$y_core + 0.5}]
+foreach net {VDD VSS} x [list $x_core_vdd $x_core_vss] y_core [list $y_core_vdd $y_core_vss] y_strap [list $y_vdd $y_vss] {
+    column $net $x [expr {$y_strap - 0.5}] [expr {$y_core + 0.5}] 0.5
     vias 4 [expr {$x - 0.4}] [expr {$y_core - 0.4}] [expr {$x + 0.4}] [expr {$y_core + 0.4}]
     foreach level {3 4} {
         rect m$level [expr {$x - 0.5}] [expr {$y_strap - 0.5}] [expr {$x + 0.5}] [expr {$y_strap + 0.5}]
@@ -225,7 +252,7 @@ foreach x [list $x_core_vdd $x_core_vss] y_core [list $y_core_vdd $y_core_vss] y
         vias $level [expr {$x - 0.4}] [expr {$y_strap - 0.4}] [expr {$x + 0.4}] [expr {$y_strap + 0.4}]
     }
 }
-foreach {name cell left right} $leaves {
+foreach {name cell orientation left right} $leaves {
     foreach supply {VDD VSS} y_strap [list $y_vdd $y_vss] {
         if {[dict exists $labels($name) $supply]} {
             lassign [leafport $name $supply] x y
@@ -234,9 +261,6 @@ foreach {name cell left right} $leaves {
     }
 }
 
-lassign [leafport XBIAS IBIAS] x y
-stub m3 $core_left $x $y
-set pin(IBIAS) [list m3 [expr {$core_left + 0.3}] $y]
 set pin(VDD) [list m3 [expr {$core_left + 0.3}] $y_vdd]
 set pin(VSS) [list m3 [expr {$core_left + 0.3}] $y_vss]
 
