@@ -22,7 +22,10 @@ proc rows {run} {
         if {![string match |* $line]} {
             continue
         }
-        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        # an escaped bar belongs to its cell, and both outputs keep it escaped
+        set cells [lmap cell [lrange [split [string map {"\\|" \x01} $line] |] 1 end-1] {
+            string map {\x01 "\\|"} [string trim $cell]
+        }]
         if {!$header} {
             if {$cells ne {Row Limit Worst Unit Where Least Greatest Status}} {
                 record::fail "$path: unknown header: $line"

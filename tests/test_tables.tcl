@@ -40,8 +40,8 @@ proc views {layout schematic readme} {
 }
 
 set result [views layout schematic view_readme.md]
-check_figure views.rows $result rows 3 0
-check_figure views.moved $result rows_moved_over_3_pct 1 0
+check_figure views.rows $result rows 4 0
+check_figure views.moved $result rows_moved_over_3_pct 2 0
 set readme [dict get $result readme]
 check views.readme_row [string match "*| settling of the step | at most 100 | 40.0 ns (slow_hot) | 42.0 ns (slow_hot) | +5.0 | met |*" $readme] \
     "README: $readme"
@@ -49,6 +49,8 @@ check views.readme_kept [expr {[string match "# readme*" $readme] && [string mat
                                && ![string match "*\nold\n*" $readme]}] "README: $readme"
 check views.rst [string match "*   \* - phase margin\n     - at least 55\n     - 58.5 ° (fast_cold)\n     - 58.0 ° (fast_cold)\n     - -0.9\n*" [dict get $result rst]] \
     "rst: [dict get $result rst]"
+check views.escaped_bar [string match {*| offset \\|VOUT - VCM\\| / 2 | at most 1.5 | 0.60 mV (slow_hot sample 6) | 0.62 mV (slow_hot sample 6) | +3.3 | met |*} $readme] \
+    "README: $readme"
 check_fails views.row_missing [views layout short view_readme.md] {layout run has a row}
 check_fails views.row_extra [views short layout view_readme.md] {schematic run has a row}
 check_fails views.garbled [views layout garbled view_readme.md] {without eight cells}
