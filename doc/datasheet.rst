@@ -23,7 +23,7 @@ The amplifier is a two-stage Miller op amp. An NMOS pair (M1, M2, 108 µm/1.2 µ
                       +---------------+                    +--------+        |
                             DONE                          IBIAS 10 uA        +---> DET
 
-The core (op amp, RZ, CC, the preset switch and the trim DAC) is drawn. Unless a line says otherwise, every figure below is simulated with the core extracted from its layout inside majortrim_top, while the bias, gain, switch, detector and power-down gate blocks and the FSM's output buffers are simulated from their schematics with the PDK's estimated wire loads. signoff's own tables call such figures schematic, because not every block in the bench is extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-26 04:04 (``signoff run signoff/majortrim.toml``, run by ``make test`` in CI on a fresh clone), and the crossing and mismatch tables from ``make crossings`` and ``make mismatch`` of the same day on the same netlists.
+Every block is drawn: the core (op amp, RZ, CC, the preset switch and the trim DAC) and the five leaves (bias, gain, calibration switches, detector and power-down gating). Unless a line says otherwise, every figure below is simulated with the core and each leaf extracted from its own layout inside majortrim_top, and only the FSM's output buffers, which are standard cells, come from the kit's netlists. signoff's own tables call such figures schematic, because those buffers are not extracted. The model's figures come from the real-number model, with parameters that the model bench measures on the same netlists at each corner, and the logic's figures from the FSM's own benches and flow. The figures come from the sign-off run of 2026-12-26 08:15 (``signoff run signoff/majortrim.toml``, run by ``make test`` in CI on a fresh clone of commit bc05b57). The crossing and mismatch tables come from ``make crossings`` and ``make mismatch`` of 2026-12-26 03:19 to 03:46, made before the leaves were drawn and the series switch was widened, with the core extracted and the other blocks from their schematics, and they were not run again.
 
 Pins
 ----
@@ -140,7 +140,7 @@ DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN aga
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
-VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 24.7 ns (fast_cold, sign-off run of 2026-12-26 04:04) and 28.5 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 2026-12-26 03:19), both with the extracted core.
+VOUT must be given 1 µs after DONE to return from the rail before it is sampled. The largest recovery to within 2 mV of the settled level measured on the cal bench is 26.4 ns (fast_cold, sign-off run of 2026-12-26 08:15, every block extracted) and 28.5 ns at the crossings (ff_85c_1v14_wcs, ``make crossings`` of 2026-12-26 03:19, core extracted).
 
 A high TRIM bit steers its group to the diode side of the mirror, which pulls VOUT down and the offset at VIN with it. One code step moves the offset at VIN by 0.39 mV to 0.60 mV over the corners, crossings and mismatch samples (cal's dac_step_mv), smallest at slow, cold and low supply, so the range is at least ±12.0 mV at VIN. The detector's decision is biased in the same direction as the half-step unit, so the search tends to end one code past the nearest one, and the residual after calibration was negative in every sample of the sign-off and crossing runs and in all but one of the 160 samples of the mismatch run of 2026-12-26 (by 0.51 to 0.75 of a step on average over the 40 samples at each corner). This term is part of the offset budget and is not removed.
 
@@ -177,7 +177,7 @@ Every corner is in the table "Power-down, IBIAS and the logic on their own suppl
 
 .. figure:: wake_tt.png
 
-   VOUT and the VDD current on the wake bench at tt, extracted core, PD falling at time zero with VIN at 0.75 V and the code held at 111111 (sign-off run of 2026-12-26 04:04; plot by ``make plots``).
+   VOUT and the VDD current on the wake bench at tt, every block extracted, PD falling at time zero with VIN at 0.75 V and the code held at 111111 (sign-off run of 2026-12-26 08:15; plot by ``make plots``).
 
 Burst-mode use
 ~~~~~~~~~~~~~~
@@ -258,25 +258,56 @@ Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unl
 
 .. include:: signoff.rst.inc
 
-The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted core's devices carry no schematic names, so its noise is the remainder after the named blocks, and it includes the small terms of the detector and the sources. The falling step overshoots by up to 11.5% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 38.0 ns. The supply current includes about 51 µA that the bias block's mirror draws from VDD.
+The noise figures are .noise estimates of a circuit that is clocked only during calibration. The extracted blocks' devices carry no schematic names, so the shares are summed by block instance from every device's noise density, and the core's share is the remainder after the named blocks, which includes the small terms of the detector and the sources. The falling step overshoots by up to 12.0% at fast_cold, a large-signal effect of the slewing first stage, and still settles in 43.2 ns. The supply current includes about 51 µA that the bias block's mirror draws from VDD.
 
-The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 0 V and returns it to 0.45 V and to 0.85 V. The slowest return is 72.8 ns, from the low rail to 0.45 V at slow_hot, and at the other three corners a return from the high rail is the slowest (65.7 ns to 68.8 ns). At the low rail M7C and M7 leave saturation, and on the way back the gate charge of M7 kicks VBN by up to 21 mV, which the line diode pulls back in about 10 ns. The tail that remains follows the cascode gate VBC, which moves by up to 344 mV during the overload. The kickback bench closes the sampling switch onto VOUT, held at 0.45 V and at 0.85 V, with the 2 pF array cleared to 0 V or charged to VDD. VOUT and the array are within 0.1% of their level after at most 47.6 ns (array from VDD onto 0.45 V, slow_hot). On the falling step of the settle bench VBC rises by at most 23.2 mV while M3's slewing current flows through MXP, and M7C keeps at least 59.5 mV over its VDSAT (slow_hot).
+The overload bench drives VOUT into each rail for 0.5 µs with VIN at VDD or at 0 V and returns it to 0.45 V and to 0.85 V. The slowest return is 73.2 ns, from the low rail to 0.45 V at slow_hot, and at the other three corners a return from the high rail is the slowest (66.0 ns to 68.7 ns). At the low rail M7C and M7 leave saturation, and on the way back the gate charge of M7 kicks VBN by up to 21 mV, which the line diode pulls back in about 10 ns. The tail that remains follows the cascode gate VBC, which moves by up to 344 mV during the overload. The kickback bench closes the sampling switch onto VOUT, held at 0.45 V and at 0.85 V, with the 2 pF array cleared to 0 V or charged to VDD. VOUT and the array are within 0.1% of their level after at most 47.7 ns (array from VDD, slow_hot). On the falling step of the settle bench VBC rises by at most 23.2 mV while M3's slewing current flows through MXP, and M7C keeps at least 59.9 mV over its VDSAT (slow_hot).
 
 .. figure:: whole_tt.png
 
-   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the ``make sim`` of the CI run of 2026-12-26 that made the sign-off run of 04:04.
+   VOUT and the trim code on the whole bench at tt with nominal devices: reset, calibration from 7 µs to 19 µs, the offset window, VIN to 0.75 V and the step to 0.55 V at 21.05 µs. Written by ``make sim`` (scripts/plot_whole.tcl from ``signoff sim signoff/majortrim.toml whole --corner tt --samples 0``), here from the ``make sim`` of the CI run of 2026-12-26 that made the sign-off run of 08:15, with every block extracted.
 
 .. figure:: settle_tt.png
 
-   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-26 04:04; plot by ``make plots``, scripts/plot_curves.tcl).
+   VOUT on the settle bench at tt with nominal devices and the extracted core: the 0.45 V to 0.85 V step and the step back, trim held at code 32 (sign-off run of 2026-12-26 08:15, every block extracted; plot by ``make plots``, scripts/plot_curves.tcl).
 
 .. figure:: loop_tt.png
 
-   Loop gain and phase at β = 1/3 at tt, extracted core, from the loop bench (sign-off run of 2026-12-26 04:04; plot by ``make plots``).
+   Loop gain and phase at β = 1/3 at tt, every block extracted, from the loop bench (sign-off run of 2026-12-26 08:15; plot by ``make plots``).
 
 .. figure:: noise_tt.png
 
-   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, extracted core, from the noise bench (sign-off run of 2026-12-26 04:04; plot by ``make plots``).
+   Closed-loop output noise density at tt, .noise estimate with VOUT at VCM, every block extracted, from the noise bench (sign-off run of 2026-12-26 08:15; plot by ``make plots``).
+
+Figures by view
+---------------
+
+Every row of signoff/majortrim.toml from two runs of the same benches: with every block simulated from its schematic (``make schematic-run``, which runs a copy of the configuration without the layout keys) and with the core and the five leaves extracted from their layouts, each alone. The FSM's buffers are standard cells simulated from the kit's netlists in both, so signoff's own status reads "on the schematic" in both. The table is written by ``make tables`` (scripts/view_tables.tcl) from the two runs' row tables, with the worst corner in parentheses and the change from the schematic to the layout.
+
+.. include:: views.rst.inc
+
+Sixteen rows move by more than 3% from the schematic to the layout. The phase margin falls from 61.4° to 58.3° at fast_cold and the noise from 0.354 mV to 0.336 mV at slow_cold, both through the wiring capacitance of the extracted core and leaves, which lowers the loop's crossover. The 0.1% settling is the last exit from a narrow band of a ringing tail, so a small change of the ringing moves it by a whole ripple: 47.0 ns to 42.7 ns at slow_hot on the settle bench (both rows of that bench, and the whole bench at every corner), and 32.0 ns to 36.8 ns on the whole bench at tt, where the settle bench stays at 32.0 ns. The model's error against the transistors at tt follows the transistors' settling (1.0% to 2.3%). The wake-up after PD lengthens from 252 ns to 295 ns at slow_hot, since the extracted DAC gate lines and VBD filter carry more capacitance, and the gated CAL and PRESET fall 0.15 ns later (1.86 ns to 2.00 ns at slow_cold) behind the extracted gating and its wires. M7C's margin on the falling step moves from 62.7 mV to 59.9 mV with the ringing. The offsets before trim (0.80 mV to 0.92 mV, printed only) and after the wake-up (0.647 mV to 0.624 mV) move because the extracted blocks renumber their devices, so each fixed-seed sample gives them other draws. The offset change across power-down stays at the simulator's resolution (1e-7 mV to 1.5e-7 mV).
+
+The macro extracted flat against the leaves extracted alone, 0.1% settling of the settle bench's rising step (signoff/top.toml and signoff/majortrim.toml in the CI run that made the sign-off run of 2026-12-26 08:15, compared by ``make macro-check``, at most 5%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - macro extracted flat (ns)
+     - leaves extracted alone (ns)
+     - change
+   * - tt
+     - 32.11
+     - 31.97
+     - +0.44%
+   * - slow_hot
+     - 42.76
+     - 42.70
+     - +0.14%
+   * - fast_cold
+     - 35.43
+     - 35.25
+     - +0.51%
 
 Crossings
 ---------
@@ -327,11 +358,11 @@ The zero of RZ and CC lifts the loop gain above an integrator from about 10 MHz,
 
 The transistors and the model then run the settle bench's step (VIN from 0.75 V to 0.55 V, trim held at code 32), and meas/settle.tcl measures both records. The model carries 10,000 random output levels from 0.45 V to 0.85 V (seed 1, steps of at least 10 mV, 500 ns each) and settles each by the same rule, which the bench checks against meas/settle.tcl on the settle step. The FSM of rtl/majortrim_cal.sv then calibrates the model after a reset, with EN raised 30 ns after a clock edge, for an offset swept from −10 mV to +10 mV around the offset at code 32 in steps of an eighth of the DAC step. The residual is the offset at VIN averaged from DONE + 0.5 µs to DONE + 1 µs. The figures of the model bench in the sign-off run are in the table "Real-number model, parameters and results" under Electrical characteristics. trim_sign is the sign of the DAC step, so −1 means that a higher code lowers the offset at VIN.
 
-The model settles the settle step in 32.7 ns against 32.0 ns for the transistors at tt (2.2%, against at most 15%, sign-off run of 2026-12-26 04:04). The model matches the settling time but not the shape of the step: it overshoots about 2% and approaches from above, while the transistors overshoot 1.0% and then undershoot about 1.2% before they enter the band. The specification compares the two at typical only. At the other corners the model bench printed 24.4% at slow_cold, 10.0% at slow_hot and 10.8% at fast_cold. At slow_cold the transistors' step leaves the 0.1% band for the last time on a ringing peak near 40 ns that reaches 0.41 mV against the band's 0.39 mV, so their settling time there moves by several nanoseconds with a small change in the circuit (35.7 ns with the previous bias block, 40.8 ns now).
+The model settles the settle step in 32.7 ns against 32.0 ns for the transistors at tt (2.3%, against at most 15%, sign-off run of 2026-12-26 08:15). The model matches the settling time but not the shape of the step: it overshoots about 2% and approaches from above, while the transistors overshoot 1.0% and then undershoot about 1.2% before they enter the band. The specification compares the two at typical only. At the other corners the model bench printed 27.5% at slow_cold, 33.0% at slow_hot and 10.4% at fast_cold (24.4%, 10.0% and 10.8% in the run of 04:04, before the leaves were drawn). At slow_cold the transistors' step leaves the 0.1% band for the last time on a ringing peak near 40 ns that reaches 0.41 mV against the band's 0.39 mV, so their settling time there moves by several nanoseconds with a small change in the circuit (35.7 ns with the previous bias block, 40.8 ns now).
 
 .. figure:: model_tt.png
 
-   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench that ``make model-plot`` ran on 2026-12-26 after the sign-off run of 04:04, on the same netlists (scripts/plot_model.tcl).
+   VOUT of the transistors and of the model for the settle step at tt, and the error of each against the 0.1% band, from the model bench that ``make model-plot`` ran on 2026-12-26 after the sign-off run of 04:04, on that run's netlists (scripts/plot_model.tcl), and not run again since the leaves were drawn.
 
 Calibration logic
 -----------------
@@ -355,11 +386,11 @@ Layout
 
    The macro majortrim_top as ``make layout`` draws it from layout/majortrim_top.tcl and the block scripts (plot by ``make layout-png``).
 
-The macro measures 163.5 µm by 145.7 µm (23,823 µm² over its outline) with the core's origin at its own, from (−5.30, −61.89) µm to (158.24, 83.78) µm. The core lies at the top. The five leaves sit in one row below it, from left to right majortrim_bias, majortrim_gain, majortrim_calsw, majortrim_pdgate and majortrim_detect, with their tops level. Between the core and the leaves a channel carries one Metal4 track for each net that joins them (GN, GP, VBN, VBD, PDB, CALG, PRESETG, PD and VOUT), and Metal5 columns run from the leaves' ports up to the tracks and from the tracks into the core, which they cross only on Metal5. Inside the blocks the wiring is on Metal1 to Metal4, and the MIM capacitors (CC, the bias block's decoupling) put their top plates on TopMetal1 over their Metal5 bottom plates, so Metal5 is left free over the core outside RZ and CC. VDD runs on a Metal3 strap between the channel and the leaves and VSS on one below the leaves, each 1 µm wide, and both reach the core's left supply trunks through 1 µm Metal5 columns with via arrays. The trim inputs rise on Metal5 through the core to its top edge, and the other pins leave at the left or bottom edge.
+The macro measures 166.8 µm by 145.7 µm (24,304 µm² over its outline) with the core's origin at its own, from (−5.00, −61.89) µm to (161.84, 83.78) µm. The core lies at the top. The five leaves sit in one row below it with their tops level, from left to right majortrim_calsw and majortrim_gain, both mirrored left to right, then majortrim_bias, majortrim_pdgate and majortrim_detect. The switches come first so that GN, the op amp's inverting input, runs only a few micrometres in the channel to its pin at the core's left edge, and the mirrored gain puts X beside the switches' X. Between the core and the leaves a channel carries one Metal4 track for each net that joins them (GN, GP, VBN, VBD, PDB, CALG, PRESETG, PD and VOUT), and Metal5 columns run from the leaves' ports up to the tracks and from the tracks into the core, which they cross only on Metal5. The script refuses any two nets' Metal5 columns that would come within the space rule. Inside the blocks the wiring is on Metal1 to Metal4, and the MIM capacitors (CC, the bias block's decoupling) put their top plates on TopMetal1 over their Metal5 bottom plates, so Metal5 is free over the core outside RZ and CC. VDD runs on a Metal3 strap between the channel and the leaves and VSS on one below the leaves, each 1 µm wide, and both reach the core's left supply trunks through 1 µm Metal5 columns with via arrays. The trim inputs rise on Metal5 through the core to its top edge, VDD and VSS leave at the left edge, and the other pins at the bottom edge.
 
 .. include:: macro_pins.rst.inc
 
-The leaves, each with its own row in signoff/leaves.toml (sign-off run of 2026-12-26 05:58, extracted layouts, every corner):
+The leaves, each with its own row in signoff/leaves.toml (sign-off run of signoff/leaves.toml in the CI run of 2026-12-26, extracted layouts, every corner):
 
 .. list-table::
    :header-rows: 1
@@ -429,8 +460,8 @@ TopMetal2 has no line wider than 5 µm. On the core alone the same script gives 
 Runs made and not made
 ----------------------
 
-Each bench's CPU time at tt and slow_cold, and how often a sign-off run runs it, is in the README under "CPU time of the benches" (timing runs of 2026-12-26). In the sign-off run of 2026-12-26 04:04, which CI made on a fresh clone with an empty HOME, signoff/majortrim.toml took 66.5 CPU-minutes and 13.1 minutes on 8 cores, the model, the logic, the flow and the four planted faults included, and signoff/core.toml 0.9 CPU-minutes. The whole of that CI run took 15.1 minutes and 69.3 CPU-minutes (user plus system).
+Each bench's CPU time at tt and slow_cold, and how often a sign-off run runs it, is in the README under "CPU time of the benches". In the sign-off run of 2026-12-26 08:15, which CI made on a fresh clone with an empty HOME, signoff/majortrim.toml took 163.7 CPU-minutes and 30.3 minutes on 8 cores, the model, the logic, the flow and the four planted faults included, signoff/top.toml 6.9 CPU-minutes, signoff/leaves.toml 2.2 and signoff/core.toml 1.7. The whole of that CI run took 38.0 minutes and 179.7 CPU-minutes (user plus system), above its 30-minute budget. The benches run about three times slower on this machine than on the one that made the 15.1-minute CI run of 04:04 (69.3 CPU-minutes): the settle bench of that run's commit took 252 s at tt here against 87 s there.
 
 The benches step only as finely as their figures need (design failures, "Settling figures lengthened by a 1 ns step"): settle at 0.1 ns, overload and kickback at 0.5 ns, wake and pd at 1 ns, whole at 20 ns through the calibration with a breakpoint every 2.5 ns through its step, pd_search at 20 ns and cal at 50 ns. On the cal bench at tt and slow_cold with nominal devices the offsets, codes, done time and recovery after DONE agreed within 0.001 mV and 0.01 ns at 5 ns, 20 ns and 50 ns (scratch copies of the cal deck, 2026-12-26, the one at slow_cold before the bias block changed). No such comparison was made at the other corners or with mismatch samples.
 
-Not made: no corner with the sf or fs process was run, the noise was estimated only with VOUT at VCM, the kickback, wake and pd_search benches were not run at the crossings, the 20 ns PD pulse was run only on the wake bench with the code held at 111111, pd_search was run with nominal devices only, a PD change inside a flip-flop's setup and hold window cannot be shown by the zero-delay FSM bench (design review, R34), and the PSRR stretch row is missed and stands in signoff/pending as out of reach.
+Not made: the crossings, the 40-sample mismatch run and the model plot were not repeated with the drawn leaves, no corner with the sf or fs process was run, the noise was estimated only with VOUT at VCM, the kickback, wake and pd_search benches were not run at the crossings, the 20 ns PD pulse was run only on the wake bench with the code held at 111111, pd_search was run with nominal devices only, a PD change inside a flip-flop's setup and hold window cannot be shown by the zero-delay FSM bench (design review, R34), and the PSRR stretch row is missed and stands in signoff/pending as out of reach.

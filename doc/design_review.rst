@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), the power-down mode as built was read against its benches and the crossings (R33 to R36), and the power-down mode and the plan of the fully differential variant were read once more by hand calculation, with runs of the landed driver (R37 to R45). R31 belongs to the drawing of the other blocks and R37 to R42 to the fully differential variant, neither of which is built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
+The plan was reviewed by reading and hand calculation before any circuit was drawn (R1 to R10), the first cut as built was reviewed against the specification, the plan and its netlists (R11 to R16), the resized and drawn core was read again the same way (R17 to R22), the model was compared with the transistors (R23), the drawn core and the plan for the work after the specification were read again by hand calculation, with runs of the drawn core for the overload (R24 to R32), the power-down mode as built was read against its benches and the crossings (R33 to R36), and the power-down mode and the plan of the fully differential variant were read once more by hand calculation, with runs of the landed driver (R37 to R45). R31 belonged to the drawing of the other blocks, which is now built, and R37 to R42 belong to the fully differential variant, which is not built yet. Each finding below gives the failing case, its severity, the fix that was built (or the reason for none), and the test or run that covers it.
 
-"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-26 04:04 (``signoff run signoff/majortrim.toml``, made by CI on a fresh clone) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 03:19 to 03:30 and the mismatch figures from ``make mismatch`` of 03:30 to 03:46, both on the same netlists. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R45 belong to work beyond the specification.
+"Run" names the run that made the figure. Unless a line says otherwise, figures come from the sign-off run of 2026-12-26 04:04 (``signoff run signoff/majortrim.toml``, made by CI on a fresh clone) with the core extracted from its layout inside majortrim_top and the other blocks from their schematics, the crossing figures from ``make crossings`` of 03:19 to 03:30 and the mismatch figures from ``make mismatch`` of 03:30 to 03:46, both on the same netlists. Since then every leaf and the macro are drawn and the series switch is wider, and the sign-off run of 08:15 (made by CI on a fresh clone of commit bc05b57, every block extracted) moved the main figures as the datasheet's table by view gives, for example the phase margin at fast_cold from 58.8° to 58.3° and the noise at slow_cold from 0.349 mV to 0.336 mV. The findings' older figures were not all run again. The model's figures come from the model bench of the sign-off run, and the logic's from its FSM bench, reset test and flow. "Not yet run" means that the test or the part it needs does not exist yet. A part of the specification that is not built stands in signoff/pending, while R28 to R31 and R33 to R45 belong to work beyond the specification.
 
 Findings
 --------
@@ -175,8 +175,8 @@ Findings
    * - R31
      - minor
      - The noise bench names devices inside the gain, calsw and bias leaves, whose names change once those leaves are drawn and extracted.
-     - Not built yet: belongs to the drawing of the leaves, after which their shares are read as remainders or from copies, as the core's are.
-     - Not yet run: the noise bench with every leaf extracted.
+     - Built. The noise bench writes every device's noise density to a binary rawfile, and meas/noise_shares.tcl sums the densities by instance (xdut.xgain, xdut.xcalsw, xdut.xbias and the load) from 1 kHz to 1 GHz, with the core and the rest as the remainder, so a drawn leaf's renamed devices stay in its own share. The openloop bench still reads the core through copies at the schematic's sizes.
+     - noise bench at every corner with every leaf extracted (sign-off run of 2026-12-26 08:15: at tt 21.9% of the output noise power from RIN and RF, 4.5% from the calibration switches, 2.2% from the bias block, 4.1% from the sampling switch and 67.3% from the core and the rest); tests/test_noise_shares.tcl on generated rawfiles; tests/test_replicas.tcl, which compares the openloop bench's copies with circuits/majortrim_core.sp (passes).
    * - R33
      - serious
      - A PD pulse between two clock edges, or a PD that stops the clock before the next edge, left no trace in the first power-down logic, whose record of PD was taken only on rising edges. The next edge decided on the detector that PD had gated off (design failures, "A power-down that no clock edge sees").
@@ -302,6 +302,10 @@ The input pair has no cascodes, because the cascoded stack cannot fit at 1.14 V 
 The first stage runs at 90 µA rather than the planned current, for gm1 against noise, and CC is 1.5 pF with RZ of 9 squares of rppd. RIN and RF are 4 kΩ and 8 kΩ, lowered for noise (R11).
 
 The GP calibration switch is four times wider than the first cut's, for the noise of the switch, which is on whenever PD is low and opens in power-down (R36).
+
+The series switch's PMOS is 50 µm, two and a half times the first cut's, while its NMOS stays at 10 µm, so that the switch meets the plan's 500 Ω at slow_cold (452 Ω against 1109 Ω before). Each micrometre of it loads X, so the phase margin at fast_cold fell from 58.9° to 58.2° on the schematic (design failures, "Series switch above its 500 Ω budget at slow_cold").
+
+The macro places the leaves in one row under the core, with a channel of Metal4 tracks and Metal5 columns between them, and mirrors the calibration switches and the gain so that GN stays short. The plan asks only for the five leaf layouts placed and joined by straight wires between their labelled ports. The wire loads (cparasitic) of the bias and gain schematics are gone, since every leaf is now simulated from its extraction.
 
 The decision bias is carried as a term of the offset budget (about 0.6 of a DAC step at VIN) rather than removed (R13, R20).
 

@@ -436,3 +436,21 @@ Macro script that loaded a stray copy of itself
 -----------------------------------------------
 
 A trial of the macro script saved the cell with a path as its name, which Magic took as the cell's new name, and left majortrim_top.mag in the project's root. The next build found that file first on Magic's search path, placed every leaf a second time on top of the first, and wrote an empty GDS. The script now sets the cell's file path to build/layout and writes the macro alone, and the stray file was deleted. The leaves are written only by their own scripts, since a macro that rewrote them would change make's targets behind its back.
+
+Flat macro settling 17% above the leaves' at tt
+-----------------------------------------------
+
+The first macro placed the leaves in the order bias, gain, switches, gating and detector, and its settle bench with the macro extracted flat gave 37.5 ns at tt against 32.0 ns with each leaf extracted alone (``signoff sim signoff/top.toml settle --corner tt``, 2026-12-26 07:35, against the CI run's sign-off run of 2026-12-26, interrupted during its faults), with the rising overshoot at 1.53% against 1.12%.
+
+Cause. The switches' GN port lay at the far right of the row, so GN, the op amp's inverting input, ran 123 µm along the channel to its pin at the core's left edge. Its capacitance sits on the node that sets the feedback factor, so the loop rang more and the last exit from the 0.1% band moved one ripple later.
+
+Fix. The switches and the gain are mirrored and placed first, so GN runs about 4 µm in the channel and X stays short. The flat macro then gave 32.1 ns at tt, and 0.44%, 0.14% and 0.51% above the leaves' figures at tt, slow_hot and fast_cold in the CI run that made the sign-off run of 2026-12-26 08:15.
+
+Time-outs of the settle and model benches in CI
+-----------------------------------------------
+
+Two sign-off runs of signoff/majortrim.toml on this machine lost rows to time-outs: the settle bench passed its 6 minutes while another configuration ran beside it (2026-12-26 06:40), and in a CI run on a fresh clone the model bench passed its 6 minutes (2026-12-26 07:30).
+
+Cause. Every bench runs about three times slower here than on the machine of the timing runs that set the time-outs. The settle bench of the commit of the run of 04:04 took 252 s at tt here against 87 s there, and the model bench took more than 6 minutes against 133 s.
+
+Fix. The time-outs were set again from the CI run's longest bench times with room for twice as long: settle 12 minutes (203 s measured), model 15, cal 8 (213 s), pd 5 (102 s) and fsm 4 (74 s). The figures themselves do not depend on the time-outs.

@@ -24,48 +24,110 @@ The amplifier is a two-stage Miller op amp with an NMOS input pair, a PMOS mirro
 
 ## Results
 
-The core (op amp, nulling resistor, Miller capacitor and trim DAC) is drawn, and every amplifier and calibration figure below is simulated with the core extracted from its layout inside majortrim_top. The bias, gain, switch, detector and power-down gate blocks and the FSM's buffers are simulated from their schematics, which is why signoff's own table calls these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-26 04:04 (`signoff run signoff/majortrim.toml`, run by `make test` in CI on a fresh clone). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The power-down benches and the cal bench feed IBIAS from a PMOS-mirror source on its own supply, and the power-down benches feed the logic from its own supply too, so their supply current is the driver's alone. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run.
+Every block of the driver is drawn: the core (op amp, nulling resistor, Miller capacitor and trim DAC) and the five leaves (bias, gain, calibration switches, detector and power-down gating), and the macro majortrim_top is assembled from them. Every amplifier and calibration figure below is simulated with the core and each leaf extracted from its own layout inside majortrim_top. Only the FSM's buffers, which are standard cells, come from the kit's netlists, which is why signoff's own table still calls most of these figures schematic. The model figures come from the real-number model with parameters that the model bench measures on the same extracted netlists, and the logic figures from the FSM's own benches and flow. Every figure is from the sign-off run of 2026-12-26 08:15 (`signoff run signoff/majortrim.toml`, run by `make test` in CI on a fresh clone of commit bc05b57). The worst corner is given, and the done time and offsets are the worst of 8 fixed-seed mismatch samples at each corner. The power-down benches and the cal bench feed IBIAS from a PMOS-mirror source on its own supply, and the power-down benches feed the logic from its own supply too, so their supply current is the driver's alone. The datasheet (doc/datasheet.rst) has every corner, the crossings and the 40-sample mismatch run, which were made before the leaves were drawn.
 
 | row | limit | worst | source | where | status |
 |---|---|---|---|---|---|
-| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 42.3 ns | extracted core | slow_hot | met |
-| settling, stretch | at most 60 ns | 42.3 ns | extracted core | slow_hot | met |
-| phase margin, β = 1/3 | at least 55° | 58.8° | extracted core | fast_cold | met |
-| open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | extracted core | slow_hot | met |
-| open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.8 dB | extracted core | slow_hot | met |
-| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.349 mV | extracted core | slow_cold | met |
-| PSRR at 1 MHz, stretch | at least 40 dB | 28.3 dB | extracted core | slow_hot | missed, recorded out of reach (pending) |
-| supply current, calibration idle | at most 0.6 mA | 0.434 mA | extracted core | tt | met |
-| done time after EN | at most 20 µs | 17.97 µs | extracted core | every corner | met |
-| offset after calibration, referred to VIN | at most 1.5 mV | 0.542 mV | extracted core | slow_hot | met |
-| offset before trim, printed only | none | 0.783 mV | extracted core | fast_cold | printed |
-| whole circuit at typical, settling | at most 100 ns | 32.1 ns | extracted core | tt | met |
-| whole circuit at every corner, settling | at most 100 ns | 42.2 ns | extracted core | slow_hot | met |
-| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 62.8 mV (M7C at VOUT = 0.45 V) | extracted core | slow_hot | met |
-| M7C out of triode on the falling step (own row) | above 0 mV | 59.5 mV | extracted core | slow_hot | met |
-| recovery from an overload into either rail, 0.1% (own row) | at most 100 ns | 72.8 ns | extracted core | slow_hot | met |
-| SAR kickback, array from 0 V or VDD, 0.1% (own row) | at most 100 ns | 47.6 ns | extracted core | slow_hot | met |
-| VDD current 2 µs after PD, in a search (own rows) | at most 1 µA | 0.078 µA | extracted core | slow_hot | met |
-| IBIAS source's current 2 µs after PD (own row) | at most 0.1 µA | 0.18 nA | extracted core | slow_hot | met |
-| CAL and PRESET off at the analog blocks after PD (own rows) | at most 20 ns | 1.85 ns | extracted core | slow_cold | met |
-| wake-up, VOUT within 0.1% after PD falls (own row) | at most 1000 ns | 294.3 ns | extracted core | slow_hot | met |
-| offset after a power-down and wake-up (own row) | at most 1.5 mV | 0.542 mV | extracted core | slow_hot | met |
-| offset change across the power-down (own row) | at most 0.1 mV | below 0.001 mV | extracted core | every corner | met |
-| search interrupted by PD, code against the whole search (own row) | equal | equal (code 33), DONE raised | extracted core with the FSM | every corner | met |
-| model against transistors, settle step | at most 15% | 2.2% (32.7 ns against 32.0 ns) | model and extracted core | tt | met |
+| settling, 0.1% of the 0.45 V to 0.85 V step | at most 100 ns | 42.7 ns | extracted | slow_hot | met |
+| settling, stretch | at most 60 ns | 42.7 ns | extracted | slow_hot | met |
+| phase margin, β = 1/3 | at least 55° | 58.3° | extracted | fast_cold | met |
+| open-loop DC gain at VOUT = VCM | at least 60 dB | 65.9 dB | extracted | slow_hot | met |
+| open-loop DC gain at VOUT = 0.85 V (own row) | at least 60 dB | 60.8 dB | extracted | slow_hot | met |
+| output noise, 1 kHz to 1 GHz (.noise estimate) | at most 0.4 mV | 0.336 mV | extracted | slow_cold | met |
+| PSRR at 1 MHz, stretch | at least 40 dB | 28.3 dB | extracted | slow_hot | missed, recorded out of reach (pending) |
+| supply current, calibration idle | at most 0.6 mA | 0.434 mA | extracted | tt | met |
+| done time after EN | at most 20 µs | 17.97 µs | extracted | every corner | met |
+| offset after calibration, referred to VIN | at most 1.5 mV | 0.624 mV | extracted | slow_hot | met |
+| offset before trim, printed only | none | 0.924 mV | extracted | tt | printed |
+| whole circuit at typical, settling | at most 100 ns | 36.8 ns | extracted | tt | met |
+| whole circuit at every corner, settling | at most 100 ns | 42.5 ns | extracted | slow_hot | met |
+| macro extracted flat, settling (signoff/top.toml) | at most 100 ns, and within 5% of the row above with the leaves extracted alone | 42.8 ns, 0.51% from the leaves' | extracted flat | slow_hot (0.51% at fast_cold) | met |
+| VDS − VDSAT of the stack with the loop closed (own rows) | at least 50 mV | 62.8 mV (M7C at VOUT = 0.45 V) | extracted | slow_hot | met |
+| M7C out of triode on the falling step (own row) | above 0 mV | 59.9 mV | extracted | slow_hot | met |
+| recovery from an overload into either rail, 0.1% (own row) | at most 100 ns | 73.2 ns | extracted | slow_hot | met |
+| SAR kickback, array from 0 V or VDD, 0.1% (own row) | at most 100 ns | 47.7 ns | extracted | slow_hot | met |
+| VDD current 2 µs after PD, in a search (own rows) | at most 1 µA | 0.078 µA | extracted | slow_hot | met |
+| IBIAS source's current 2 µs after PD (own row) | at most 0.1 µA | 0.18 nA | extracted | slow_hot | met |
+| CAL and PRESET off at the analog blocks after PD (own rows) | at most 20 ns | 2.00 ns | extracted | slow_cold | met |
+| wake-up, VOUT within 0.1% after PD falls (own row) | at most 1000 ns | 295.1 ns | extracted | slow_hot | met |
+| offset after a power-down and wake-up (own row) | at most 1.5 mV | 0.624 mV | extracted | slow_hot | met |
+| offset change across the power-down (own row) | at most 0.1 mV | below 0.001 mV | extracted | every corner | met |
+| search interrupted by PD, code against the whole search (own row) | equal | equal (code 33), DONE raised | extracted with the FSM | every corner | met |
+| model against transistors, settle step | at most 15% | 2.3% (32.7 ns against 32.0 ns) | model and extracted | tt | met |
 | model, random steps carried | at least 10,000 | 10,000 | model | every corner | met |
-| model, residual of the calibration sweep | at most 1.5 mV | 0.632 mV | model with the FSM | slow_hot | met |
+| model, residual of the calibration sweep | at most 1.5 mV | 0.633 mV | model with the FSM | slow_hot | met |
 | FSM bench, failed checks | 0 | 0 of 57,512 checks | FSM on the model | | met |
 | reset test, unknown outputs | 0 | 0 of 3,600 sampled bits | FSM, Icarus | | met |
 | flow, routing and antenna violations | 0 | 0 | FSM, OpenROAD | | met |
 | flow, worst slack at the slow and fast corners | at least 0 ns | 0.31 ns and 0.13 ns (hold) | FSM, OpenROAD | | met |
 | core layout (signoff/core.toml) | DRC clean, LVS match | 0 errors, match, 13,324 µm² | drawn core | | met |
+| leaf layouts and their own rows (signoff/leaves.toml) | DRC clean, LVS match, each row met | 0 errors, match, every row met (datasheet, "Layout") | drawn leaves | every corner | met |
+| macro layout (signoff/top.toml) | DRC clean, LVS match | 0 errors, match, 166.8 µm by 145.7 µm (24,304 µm²) | drawn macro | | met |
 
-Both configurations end with SIGNOFF PASS: every binding row is met, and the four planted faults of signoff/majortrim.toml and the one of signoff/core.toml are caught. signoff/majortrim.toml took 66.5 CPU-minutes and 13.1 minutes on 8 cores in that run. The PSRR stretch row, which gates nothing, is missed at every corner and stands in signoff/pending as recorded out of reach in the locked limits, with its best figure, three recorded attempts and the analysis behind it (doc/failures.rst, "Supply rejection at 1 MHz below 40 dB"). The offsets come from other mismatch samples than in the runs before 2026-12-26, because the devices added to the bias block and to the cal bench's IBIAS source take their own draws from the seeded sequence.
+The four configurations end with SIGNOFF PASS: every binding row is met, and the four planted faults of signoff/majortrim.toml, the one of signoff/core.toml and the one of signoff/leaves.toml are caught. The PSRR stretch row, which gates nothing, is missed at every corner and stands in signoff/pending as recorded out of reach in the locked limits, with its best figure, three recorded attempts and the analysis behind it (doc/failures.rst, "Supply rejection at 1 MHz below 40 dB"). The offsets come from other mismatch samples than in the runs before the leaves were drawn, because the extracted leaves renumber their devices and so take their draws from the seeded sequence in another order.
+
+In that CI run signoff/majortrim.toml took 163.7 CPU-minutes and 30.3 minutes on 8 cores, signoff/top.toml 6.9 CPU-minutes, signoff/leaves.toml 2.2 and signoff/core.toml 1.7, and the whole of CI 38.0 minutes (179.7 CPU-minutes), above the 30 minutes that it is meant to stay within. The benches themselves run about three times slower on this machine than on the one that made the 15.1-minute CI run of 2026-12-26 04:04: the settle bench of that run's commit took 252 s at tt here against 87 s there. signoff/pending carries the CI time with these figures.
 
 ### Rows by view
 
 <!-- rows by view: generated by make tables (scripts/view_tables.tcl) -->
+
+Every row from the schematic (run of 2026-12-26 06:06) and from the extracted layout (run of 2026-12-26 08:15).
+
+| row | limit | schematic | layout | change (%) | status, layout |
+|---|---|---|---|---|---|
+| 0.1% settling of the 0.45 V to 0.85 V output step, gain -2, into 2 pF and the sampling switch | at most 100 | 47.005 ns (slow_hot) | 42.696 ns (slow_hot) | -9.2 | met on the schematic |
+| stretch: 0.1% settling of the same step within 60 ns | at most 60 | 47.005 ns (slow_hot) | 42.696 ns (slow_hot) | -9.2 | met on the schematic (stretch) |
+| loop phase margin at a feedback factor of one third with the sampling load | at least 55 | 61.407 deg (fast_cold) | 58.327 deg (fast_cold) | -5.0 | met on the schematic |
+| open-loop DC gain with the capacitive load only | at least 60 | 65.897 dB (slow_hot) | 65.897 dB (slow_hot) | +0.0 | met |
+| closed-loop output noise from 1 kHz to 1 GHz, estimated by .noise | at most 0.4 | 0.35415 mV (slow_cold) | 0.33573 mV (slow_cold) | -5.2 | met on the schematic |
+| stretch: power-supply rejection at 1 MHz, closed loop | at least 40 | 28.247 dB (slow_hot) | 28.34 dB (slow_hot) | +0.3 | missed on the schematic (stretch) |
+| supply current after calibration with the trim code held, taken from the transient of the whole circuit | at most 0.6 | 0.43381 mA (tt) | 0.43386 mA (tt) | +0.0 | met on the schematic |
+| done flag after enable on a 500 kHz calibration clock, fixed-seed mismatch | at most 20 | 17.97 us (slow_cold sample 1) | 17.97 us (slow_cold sample 1) | +0.0 | met on the schematic |
+| magnitude of the offset referred to VIN after calibration, \|VOUT - VCM\| / 2 with VIN at VCM, worst mismatch sample | at most 1.5 | 0.64728 mV (slow_hot sample 8) | 0.62379 mV (slow_hot sample 6) | -3.6 | met on the schematic |
+| magnitude of the offset referred to VIN at the reset trim code, printed only | no limit | 0.80175 mV (tt sample 1) | 0.92419 mV (tt sample 1) | +15.3 | measured on the schematic (stretch) |
+| whole circuit on transistors with its logic: calibrates, then settles the step to 0.1% | at most 100 | 31.972 ns (tt) | 36.831 ns (tt) | +15.2 | met on the schematic |
+| whole circuit on transistors with its logic: calibrates, then settles the step to 0.1%, at every corner | at most 100 | 46.918 ns (slow_hot) | 42.508 ns (slow_hot) | -9.4 | met on the schematic |
+| model settling time against the transistor settling time of the same step | at most 15 | 0.98799 % (tt) | 2.2677 % (tt) | +129.5 | met on the schematic |
+| random output steps carried by the model at the corner's parameters | at least 10000 | 10000  (tt) | 10000  (tt) | +0.0 | met on the schematic |
+| worst residual offset of the model's calibration over the swept input offset | at most 1.5 | 0.6308 mV (slow_hot) | 0.6329 mV (slow_hot) | +0.3 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0  (tt) | 0  (tt) |  | met |
+| outputs left unknown after reset | at most 0 | 0  (tt) | 0  (tt) |  | met |
+| routing and DRC violations after the stock OpenROAD flow on sg13g2_stdcell | at most 0 | 0  (tt) | 0  (tt) |  | met |
+| worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.31 ns (tt) | 0.31 ns (tt) | +0.0 | met |
+| worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.13 ns (tt) | 0.13 ns (tt) | +0.0 | met |
+| VDS - VDSAT of M5 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 174.46 mV (slow_cold) | 174.46 mV (slow_cold) | +0.0 | met |
+| VDS - VDSAT of M1 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 167 mV (slow_hot) | 167 mV (slow_hot) | +0.0 | met |
+| VDS - VDSAT of M2 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 172.61 mV (slow_hot) | 172.6 mV (slow_hot) | -0.0 | met |
+| VDS - VDSAT of M3 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 282.06 mV (fast_cold) | 282.06 mV (fast_cold) | +0.0 | met |
+| VDS - VDSAT of M4 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 272.03 mV (fast_cold) | 272.04 mV (fast_cold) | +0.0 | met |
+| VDS - VDSAT of M6 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 321.75 mV (slow_hot) | 321.74 mV (slow_hot) | -0.0 | met |
+| VDS - VDSAT of M7C at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 256.57 mV (slow_hot) | 256.44 mV (slow_hot) | -0.1 | met |
+| VDS - VDSAT of M7 at VOUT = VCM, with the loop closed by the DC servo | at least 50 | 69.74 mV (slow_cold) | 69.844 mV (slow_cold) | +0.1 | met |
+| VDS - VDSAT of M6 at VOUT = 0.45 V | at least 50 | 522.34 mV (slow_hot) | 522.34 mV (slow_hot) | +0.0 | met |
+| VDS - VDSAT of M6 at VOUT = 0.85 V | at least 50 | 120.85 mV (slow_hot) | 120.85 mV (slow_hot) | +0.0 | met |
+| VDS - VDSAT of M7C at VOUT = 0.45 V | at least 50 | 62.9 mV (slow_hot) | 62.767 mV (slow_hot) | -0.2 | met |
+| VDS - VDSAT of M7C at VOUT = 0.85 V | at least 50 | 451.15 mV (slow_hot) | 451.02 mV (slow_hot) | -0.0 | met |
+| VDS - VDSAT of M7 at VOUT = 0.45 V | at least 50 | 62.984 mV (slow_cold) | 63.086 mV (slow_cold) | +0.2 | met |
+| VDS - VDSAT of M7 at VOUT = 0.85 V | at least 50 | 75.162 mV (slow_cold) | 75.267 mV (slow_cold) | +0.1 | met |
+| lowest VDS - VDSAT of M7C during the falling step of the settle bench, from a copy at the schematic's size: M7C stays out of triode | at least 0 | 62.707 mV (slow_hot) | 59.882 mV (slow_hot) | -4.5 | met on the schematic |
+| open-loop DC gain with VOUT held at 0.45 V, capacitive load only | at least 60 | 68.126 dB (slow_hot) | 68.126 dB (slow_hot) | +0.0 | met |
+| open-loop DC gain with VOUT held at 0.85 V, capacitive load only | at least 60 | 60.835 dB (slow_hot) | 60.835 dB (slow_hot) | +0.0 | met |
+| 0.1% settling after the input has held VOUT in either rail for 0.5 us, back to 0.45 V and to 0.85 V, worst of the four returns | at most 100 | 75.503 ns (slow_hot) | 73.243 ns (slow_hot) | -3.0 | met on the schematic |
+| time from the sampling switch closing until VOUT and the 2 pF array are within 0.1% of their settled level, array starting at 0 V or at VDD, VOUT held at 0.45 V or 0.85 V | at most 100 | 48.325 ns (slow_hot) | 47.692 ns (slow_hot) | -1.3 | met on the schematic |
+| VDD current of the driver 2 us after PD rises in the middle of a search (CAL and PRESET high at the pins) | at most 1 | 0.077794 uA (slow_hot) | 0.077931 uA (slow_hot) | +0.2 | met on the schematic |
+| current of the IBIAS source, a PMOS mirror on its own supply, 2 us after PD rises in the middle of a search | at most 0.1 | 0.00018262 uA (slow_hot) | 0.00018262 uA (slow_hot) | +0.0 | met on the schematic |
+| PD rising at the pin to CAL falling at the analog blocks, with CAL high at the pin | at most 20 | 1.856 ns (slow_cold) | 2.0018 ns (slow_cold) | +7.9 | met on the schematic |
+| PD rising at the pin to PRESET falling at the core, with PRESET high at the pin | at most 20 | 1.8274 ns (slow_cold) | 1.9664 ns (slow_cold) | +7.6 | met on the schematic |
+| PD falling to VOUT staying within 0.1% of its settled level, VIN at 0.75 V, trim code 111111 held | at most 1000 | 252.32 ns (slow_hot) | 295.09 ns (slow_hot) | +17.0 | met on the schematic |
+| printed only: the wake-up with IBIAS 10% low | at most 1000 | 246.71 ns (slow_hot) | 291.43 ns (slow_hot) | +18.1 | met on the schematic (stretch) |
+| offset referred to VIN 1.5 us to 2 us after a 2 us power-down that follows the calibration, code held | at most 1.5 | 0.64728 mV (slow_hot sample 8) | 0.62379 mV (slow_hot sample 6) | -3.6 | met on the schematic |
+| change of the offset referred to VIN across the power-down, same windows before PD and after the wake-up | at most 0.1 | 1e-07 mV (fast_cold sample 3) | 1.5e-07 mV (fast_cold sample 2) | +50.0 | met on the schematic |
+| final code of a search that PD interrupts before its 8th edge for 10 us, against the uninterrupted search on the same devices | at most 0 | 0 codes (tt) | 0 codes (tt) |  | met on the schematic |
+| DONE high at the end of the interrupted search | at least 1 | 1 logic level (tt) | 1 logic level (tt) | +0.0 | met on the schematic |
+| DONE low while the interrupted search is frozen and until its retaken decisions end | at most 0 | 0 logic level (tt) | 0 logic level (tt) |  | met on the schematic |
+| VDD current of the driver 2 us after PD interrupts the search, with the co-simulated FSM | at most 1 | 0.077795 uA (slow_hot) | 0.077934 uA (slow_hot) | +0.2 | met on the schematic |
+
 <!-- end of rows by view -->
 
 ## Use
@@ -98,28 +160,38 @@ Each sweep is a plain signoff configuration in sweeps/, run by `signoff run swee
 
 ## CPU time of the benches
 
-Each bench's CPU time with nominal devices and the extracted core, from the timing run of 2026-12-26 (`signoff sim signoff/majortrim.toml BENCH --corner CORNER --samples 0` for each bench at tt and slow_cold, under GNU time as user plus system time of signoff and its children, four runs at a time on 8 cores, one ngspice thread a run). "Runs" counts how often signoff/majortrim.toml runs the bench: once a corner, the cal bench once a sample, and the faults' runs after the plus sign.
+Each bench's CPU time with nominal devices and every block extracted, from the timing runs of 2026-12-26 08:25 to 08:42 on the machine of the CI run above (`signoff sim signoff/majortrim.toml BENCH --corner CORNER --samples 0` for each bench at tt and slow_cold, under GNU time as user plus system time of signoff and its children, four benches at a time on 8 cores, one ngspice thread a run). "Runs" counts how often signoff/majortrim.toml runs the bench: once a corner, the cal bench once a sample, and the faults' runs after the plus sign. Every bench takes about three times as long as in the timing runs before the leaves were drawn, which were made on a faster machine (the settle bench 87.4 s at tt there).
 
 | bench | runs | tt (s) | slow_cold (s) |
 |---|---|---|---|
-| openloop | 4 | 12.1 | 9.5 |
-| loop | 4 + 4 | 5.8 | 7.4 |
-| settle | 4 | 87.4 | 66.5 |
-| noise | 4 | 5.0 | 5.4 |
-| psrr | 4 | 5.2 | 6.0 |
-| cal (with a power-down and the wake-up) | 32 | 47.9 | 57.3 |
-| whole | 4 | 45.8 | 45.2 |
-| overload | 4 | 42.9 | 43.4 |
-| kickback | 4 | 40.6 | 31.8 |
-| pd | 4 + 4 | 21.8 | 22.3 |
-| wake (two transients) | 4 | 30.7 | 31.9 |
-| pd_search (two searches with the co-simulated FSM) | 4 | 89.8 | 88.5 |
-| model (command bench) | 4 + 1 | 132.6 | 126.3 |
-| fsm (no corner) | 1 + 1 | 28.8 | |
-| reset (no corner) | 1 | 1.0 | |
-| flow (no corner, the whole OpenROAD flow) | 1 | 54.2 | |
+| openloop | 4 | 25.4 | 23.3 |
+| loop | 4 + 4 | 17.0 | 16.7 |
+| settle | 4 | 187.9 | 210.7 |
+| noise | 4 | 15.1 | 18.5 |
+| psrr | 4 | 15.1 | 17.2 |
+| cal (with a power-down and the wake-up) | 32 | 124.5 | 130.7 |
+| whole | 4 | 129.7 | 134.9 |
+| overload | 4 | 116.2 | 129.8 |
+| kickback | 4 | 95.9 | 91.5 |
+| pd | 4 + 4 | 68.6 | 62.9 |
+| wake (two transients) | 4 | 93.5 | 90.8 |
+| pd_search (two searches with the co-simulated FSM) | 4 | 265.5 | 230.9 |
+| model (command bench) | 4 + 1 | 296.2 | 272.0 |
+| fsm (no corner) | 1 + 1 | 51.8 | |
+| reset (no corner) | 1 | 1.8 | |
+| flow (no corner, the whole OpenROAD flow) | 1 | 139.5 | |
 
 The cal bench's 32 runs are about two fifths of the configuration. `make signoff` prints each configuration's user, system and wall time when it ends.
+
+The leaves' own benches, from `signoff sim signoff/leaves.toml BENCH` at the same two corners on the same machine, one at a time while a CI run used the other cores (2026-12-26 07:40). The settle bench on the macro extracted flat (signoff/top.toml, at tt, slow_hot and fast_cold) took 203 s of CPU time at tt (`signoff sim signoff/top.toml settle --corner tt`, 2026-12-26 07:37, with nothing else running).
+
+| bench (signoff/leaves.toml) | runs | tt (s) | slow_cold (s) |
+|---|---|---|---|
+| gain_ratio | 4 | 3.3 | 2.9 |
+| bias_line | 4 | 3.8 | 3.6 |
+| calsw_series | 4 | 10.2 | 10.9 |
+| detect_idle | 4 | 6.3 | 6.5 |
+| pdgate_gating | 4 | 32.7 | 35.1 |
 
 ## Tools
 
