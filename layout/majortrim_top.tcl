@@ -69,7 +69,10 @@ foreach {name cell orientation left right} $leaves {
     foreach line [split [read $file] \n] {
         if {[lindex $line 0] eq "rlabel"} {
             lassign $line - layer x1 y1 x2 y2 - label
-            dict set labels($name) $label [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+            # a label on a via stands for the metal above it
+            regexp {^(?:metal|via)(\d)$} $layer - number
+            set metal m[expr {$layer eq "metal$number" ? $number : $number + 1}]
+            dict set labels($name) $label [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}] $metal]
         }
     }
     close $file
@@ -89,9 +92,9 @@ proc instance {name cell x y {orientation placed}} {
     select clear
 }
 
-# a port's position in the macro, from its label in the leaf's own frame
+# a port's position in the macro and its metal, from its label in the leaf's own frame
 proc leafport {name label} {
-    lassign [dict get $::labels($name) $label] x y
+    lassign [dict get $::labels($name) $label] x y metal
     lassign $::outline($name) x1 y1 x2 y2
     lassign $::edge($name) left
     if {$::mirror($name)} {
@@ -99,7 +102,7 @@ proc leafport {name label} {
     } else {
         set x [expr {$left + $x - $x1}]
     }
-    return [list $x [expr {$::base($name) + $y - $y1}]]
+    return [list $x [expr {$::base($name) + $y - $y1}] $metal]
 }
 
 # a metal5 column, refused where it would come within the metal5 space of another net's column
@@ -174,13 +177,12 @@ foreach {name cell orientation left right} $leaves {
         foreach exit $exits {
             lassign $exit label net direction
             incr k
-            lassign [leafport $name $label] x_port y_port
+            lassign [leafport $name $label] x_port y_port layer
             if {$direction eq "none"} {
                 set xs($name,$label) [list $x_port $y_port]
                 continue
             }
             set x_column [expr {$side eq "left" ? $x_left - $pitch * $k + 0.4 : $x_right + $pitch * $k - 0.4}]
-            set layer [expr {[dict exists {VBN 1 VBD 1} $label] && $name eq "XBIAS" ? "m4" : "m3"}]
             stub $layer $x_port $x_column $y_port
             stack [level $layer] 5 $x_column $y_port
             if {$direction in {up both}} {
