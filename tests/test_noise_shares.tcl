@@ -1,6 +1,12 @@
+# the rawfiles are written by their generator into a folder that is removed at the end
+close [file tempfile rawFolder]
+file delete $rawFolder
+exec [info nameofexecutable] [file join $cases make_rawfiles.tcl] $rawFolder
+
 proc shares {file args} {
-    global cases
-    return [meas noise_shares --file [file join $cases $file] {*}$args]
+    global cases rawFolder
+    set folder [expr {[string match *.raw $file] ? $rawFolder : $cases}]
+    return [meas noise_shares --file [file join $folder $file] {*}$args]
 }
 
 # powers from 1 kHz to 1 GHz: white 1e-16 and 4e-16 V^2/Hz, flicker 1e-9 V^2 over f
@@ -50,3 +56,5 @@ check_fails shares.bad_group [shares noise_shares.raw --groups {{first}}] {a gro
 check_fails shares.beyond_record [shares noise_shares.raw --groups {{first n.xa.*}} --to 2e9] {record spans}
 check_fails shares.text_record [shares noise_white.txt --groups {{first n.xa.*}}] {no binary section}
 check_fails shares.missing_file [shares noise_nothing.raw --groups {{first n.xa.*}}] {no rawfile}
+
+file delete -force $rawFolder
