@@ -107,11 +107,13 @@ Operating conditions
    * - temperature
      - 0 °C to 85 °C
    * - bias current into IBIAS
-     - 10 µA, from a source that holds it with the pin at up to 0.775 V and whose output may rise to VDD in power-down
+     - 10 µA, from a source that holds it with the pin at up to 0.775 V and whose output may rise to VDD in power-down. Every figure is for 10 µA unless stated. A higher current lowers the phase margin at fast_cold, which falls below 55° with VOUT at 0.45 V when IBIAS is 10% high
    * - common mode at VCM
      - 0.65 V, from the SAR's reference (500 Ω and 20 pF in every bench)
    * - output range
      - 0.45 V to 0.85 V
+   * - VIN while CAL is high
+     - 0.55 V to 0.75 V
    * - load
      - the SAR's sampling switch and 2 pF
    * - calibration clock CLK
@@ -136,7 +138,7 @@ After power-up, RST_N is pulsed low with the clock running. The reset sets the h
    * - 9
      - decide bit 0, load the held code, CAL falls, DONE rises
 
-DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN against the clock (17.97 µs on the cal bench, where EN rises 30 ns after a clock edge). While CAL is high the series input switch is open, GN is tied to VCM, the detector is connected and a half-step DAC unit is on, so the op amp compares its own offset with the loop open. During the first half of each decision period PRESET shorts the first-stage output to VOUT, which clears the Miller capacitor's memory of the previous trial, and the next rising edge reads DET. A high DET keeps the trial bit. The held code drives TRIM until the next search, and DONE stays high until EN falls.
+DONE therefore rises 16 µs to 18 µs after EN, depending on the phase of EN against the clock (17.97 µs on the cal bench, where EN rises 30 ns after a clock edge). While CAL is high the series input switch is open, GN is tied to VCM, the detector is connected and a half-step DAC unit is on, so the op amp compares its own offset with the loop open. VIN must stay within its range of 0.55 V to 0.75 V while CAL is high. RF and RIN still load VOUT towards VIN and move each decision, and with VIN at VDD through the search the offset after calibration can exceed the specification's 1.5 mV. During the first half of each decision period PRESET shorts the first-stage output to VOUT, which clears the Miller capacitor's memory of the previous trial, and the next rising edge reads DET. A high DET keeps the trial bit. The held code drives TRIM until the next search, and DONE stays high until EN falls.
 
 EN falling ends a search, with a latency. The FSM acts on a change of EN at the second rising CLK edge after the first edge that samples it, 4 µs to 6 µs after the change. A fall of EN first sampled by the 7th edge or earlier aborts the search: CAL and PRESET fall, TRIM returns to the held code and DONE stays low. A fall first sampled by the 8th edge or later (a fall during the last two decision periods) does not abort. The search completes, the new code is held, DONE rises on the 9th edge with EN already low, and it falls on the second edge after the one that first sampled EN low. A new rising EN searches again from 100000.
 
@@ -254,7 +256,7 @@ The crossings that the ranges also allow are listed with their results under Cro
 Electrical characteristics
 --------------------------
 
-Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unless stated. The settle bench holds the trim at code 32. The whole bench calibrates first and then steps, and gives the supply current over the offset window. The calibration table is the worst (or the range) of 8 fixed-seed mismatch samples at each corner on the cal bench.
+Closed loop at gain −2 into the sampling switch and 2 pF, nominal devices, unless stated. The settle bench holds the trim at code 32. The whole bench calibrates first and then steps, and gives the supply current over the offset window. The calibration table is the worst (or the range) of 8 fixed-seed mismatch samples at each corner on the cal bench, with VIN at VCM through the search.
 
 .. include:: signoff.rst.inc
 

@@ -247,6 +247,11 @@ Findings
      - CI on a clean clone took 47 minutes and 265 CPU-minutes on the review's machine, against the project's aim of 30 minutes, and the longest benches ran 2 µs to 4.3 µs at a 0.1 ns step through long flat stretches (overload, kickback), at 1 ns through a whole calibration (whole) or close to their time-outs under load.
      - Each bench steps as finely as its figure needs (design failures, "Settling figures lengthened by a 1 ns step"): overload and kickback at 0.5 ns with shorter windows, settle from 0.2 µs, cal at 50 ns and pd_search at 20 ns, whose figures are levels, codes and edge times, and whole at 20 ns with a breakpoint every 2.5 ns through the step. The model and the FSM bench are built at -O2, and the trim-polarity fault runs the model bench at one corner. pd_search keeps its two searches, because its row compares the interrupted search with an uninterrupted one on the same devices in the same run.
      - the README's table of each bench's CPU time at tt and slow_cold (timing runs of 2026-12-26); signoff/majortrim.toml in the sign-off run of 2026-12-26 04:04 (run: 66.5 CPU-minutes and 13.1 minutes on 8 cores, against the 80 CPU-minutes asked and 119 for the whole of CI before); the whole of CI on a fresh clone with an empty HOME (run: 15.1 minutes and 69.3 CPU-minutes on 8 cores).
+   * - R46
+     - minor
+     - The datasheet left open VIN during the search and IBIAS's tolerance. Either, chosen otherwise, fails the offset or phase-margin row.
+     - The datasheet names both conditions.
+     - None. Benches hold VIN at VCM and IBIAS at 10 µA.
 
 Supply rejection at 1 MHz
 -------------------------
