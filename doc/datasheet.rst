@@ -462,7 +462,7 @@ TopMetal2 has no line wider than 5 µm. On the core alone the same script gives 
 Runs made and not made
 ----------------------
 
-Each bench's CPU time at tt and slow_cold, and how often a sign-off run runs it, is in the README under "CPU time of the benches". In the sign-off run of 2026-12-26 08:15, which CI made on a fresh clone with an empty HOME, signoff/majortrim.toml took 163.7 CPU-minutes and 30.3 minutes on 8 cores, the model, the logic, the flow and the four planted faults included, signoff/top.toml 6.9 CPU-minutes, signoff/leaves.toml 2.2 and signoff/core.toml 1.7. The whole of that CI run took 38.0 minutes and 179.7 CPU-minutes (user plus system), above its 30-minute budget. The CI run of commit 4f20dae, whose macro script draws the same GDS, gave the same figures in its sign-off run of 09:19 and took 39.2 minutes and 172.7 CPU-minutes. The benches run about three times slower on this machine than on the one that made the 15.1-minute CI run of 04:04 (69.3 CPU-minutes): the settle bench of that run's commit took 252 s at tt here against 87 s there.
+Each bench's CPU time at tt and slow_cold, and how often a sign-off run runs it, is in the README under "CPU time of the benches". In the sign-off run of 2026-12-26 08:15, which CI made on a fresh clone with an empty HOME, signoff/majortrim.toml took 163.7 CPU-minutes and 30.3 minutes on 8 cores, the model, the logic, the flow and the four planted faults included, signoff/top.toml 6.9 CPU-minutes, signoff/leaves.toml 2.2 and signoff/core.toml 1.7. The whole of that CI run took 38.0 minutes and 179.7 CPU-minutes (user plus system), above its 30-minute budget. The CI run of commit 4f20dae, whose macro script draws the same GDS, gave the same figures in its sign-off run of 09:19 and took 39.2 minutes and 172.7 CPU-minutes. The CI run of commit 9e72be6, which changed only documents, gave the same figures in its sign-off run of 18:55 and took 28.4 minutes and 134.4 CPU-minutes. The benches run about three times slower on this machine than on the one that made the 15.1-minute CI run of 04:04 (69.3 CPU-minutes): the settle bench of that run's commit took 252 s at tt here against 87 s there.
 
 The benches step only as finely as their figures need (design failures, "Settling figures lengthened by a 1 ns step"): settle at 0.1 ns, overload and kickback at 0.5 ns, wake and pd at 1 ns, whole at 20 ns through the calibration with a breakpoint every 2.5 ns through its step, pd_search at 20 ns and cal at 50 ns. On the cal bench at tt and slow_cold with nominal devices the offsets, codes, done time and recovery after DONE agreed within 0.001 mV and 0.01 ns at 5 ns, 20 ns and 50 ns (scratch copies of the cal deck, 2026-12-26, the one at slow_cold before the bias block changed). No such comparison was made at the other corners or with mismatch samples.
 

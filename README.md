@@ -66,7 +66,7 @@ Every block of the driver is drawn: the core (op amp, nulling resistor, Miller c
 
 The four configurations end with SIGNOFF PASS: every binding row is met, and the four planted faults of signoff/majortrim.toml, the one of signoff/core.toml and the one of signoff/leaves.toml are caught. The PSRR stretch row, which gates nothing, is missed at every corner and stands in signoff/pending as recorded out of reach in the locked limits, with its best figure, three recorded attempts and the analysis behind it (doc/failures.rst, "Supply rejection at 1 MHz below 40 dB"). The offsets come from other mismatch samples than in the runs before the leaves were drawn, because the extracted leaves renumber their devices and so take their draws from the seeded sequence in another order.
 
-In that CI run signoff/majortrim.toml took 163.7 CPU-minutes and 30.3 minutes on 8 cores, signoff/top.toml 6.9 CPU-minutes, signoff/leaves.toml 2.2 and signoff/core.toml 1.7, and the whole of CI 38.0 minutes (179.7 CPU-minutes), above the 30 minutes that it is meant to stay within. The CI run on a fresh clone of commit 4f20dae, which changed only how the macro script reads its ports' metal and draws the same GDS, made the sign-off run of 09:19 with the same rows and figures and took 39.2 minutes (172.7 CPU-minutes). The benches themselves run about three times slower on this machine than on the one that made the 15.1-minute CI run of 2026-12-26 04:04: the settle bench of that run's commit took 252 s at tt here against 87 s there. signoff/pending carries the CI time with these figures.
+In that CI run signoff/majortrim.toml took 163.7 CPU-minutes and 30.3 minutes on 8 cores, signoff/top.toml 6.9 CPU-minutes, signoff/leaves.toml 2.2 and signoff/core.toml 1.7, and the whole of CI 38.0 minutes (179.7 CPU-minutes), above the 30 minutes that it is meant to stay within. The CI run on a fresh clone of commit 4f20dae, which changed only how the macro script reads its ports' metal and draws the same GDS, made the sign-off run of 09:19 with the same rows and figures and took 39.2 minutes (172.7 CPU-minutes). The CI run on a fresh clone of commit 75c966d took 43.8 minutes (201.6 CPU-minutes), and the one of commit 9e72be6, which changed only the datasheet and the design review, made the sign-off run of 18:55 with the same rows and figures and took 28.4 minutes (134.4 CPU-minutes), because every bench ran faster on the machine: signoff/majortrim.toml took 121.1 CPU-minutes and 21.8 minutes against 163.7 and 30.3 for the same benches. The benches themselves run about three times slower on this machine than on the one that made the 15.1-minute CI run of 2026-12-26 04:04: the settle bench of that run's commit took 252 s at tt here against 87 s there. signoff/pending carries the CI time with these figures.
 
 ### Rows by view
 
