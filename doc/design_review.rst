@@ -249,9 +249,9 @@ Findings
      - the README's table of each bench's CPU time at tt and slow_cold (timing runs of 2026-12-26); signoff/majortrim.toml in the sign-off run of 2026-12-26 04:04 (run: 66.5 CPU-minutes and 13.1 minutes on 8 cores, against the 80 CPU-minutes asked and 119 for the whole of CI before); the whole of CI on a fresh clone with an empty HOME (run: 15.1 minutes and 69.3 CPU-minutes on 8 cores).
    * - R46
      - minor
-     - The datasheet left open VIN during the search and IBIAS's tolerance. Either, chosen otherwise, fails the offset or phase-margin row.
+     - The datasheet gave no range for VIN during the search and no tolerance for IBIAS. Either, chosen otherwise, fails the offset or phase-margin row.
      - The datasheet names both conditions.
-     - None. Benches hold VIN at VCM and IBIAS at 10 µA.
+     - None. Benches hold VIN at VCM, IBIAS at 10 µA.
 
 Supply rejection at 1 MHz
 -------------------------
